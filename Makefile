@@ -1,0 +1,120 @@
+# ------------------------------------------------------------------
+# Makefile    Build and test the tokring_nclp library
+# ------------------------------------------------------------------
+
+SHELL      := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+PDK        ?= ihp-sg13g2
+KIT        := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
+LVS_DECK   := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
+
+VENV       := .venv
+PY         := $(VENV)/bin/python
+CELLS      := nclp_th22_1
+
+export PDK PDK_ROOT
+export PYTHONPATH := $(CURDIR)
+
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS    := $(CELLS:%=build/gds/%.gds)
+LVS_DONE   := $(CELLS:%=build/lvs/%/passed)
+LEFS       := $(CELLS:%=build/lef/%.lef)
+EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
+TOKRING    := $(wildcard tokring/*.py)
+
+.PHONY: all setup netlist gds lvs lef views extract sizing test clean
+
+all: setup netlist gds lvs lef extract
+
+# ------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p $(HOME)/.xschem
+	touch $@
+
+# ------------------------------------------------------------------
+# Schematic netlists
+# ------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# Make substitutes only the first % of a prerequisite, so the cell folder is
+# named through secondary expansion.
+.SECONDEXPANSION:
+
+build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym | setup
+	mkdir -p $(HOME)/.xschem $(@D)
+	rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set lvs_netlist 1' \
+	    -o $(@D) -N $(@F) cells/$*/$*.sch \
+	    || { rm -f $@; echo "xschem failed on cells/$*/$*.sch" >&2; exit 1; }
+	grep -q '^\.subckt $* ' $@ \
+	    || { rm -f $@; echo "$@ is missing or holds no .subckt $*" >&2; exit 1; }
+
+# ------------------------------------------------------------------
+# Layouts and design-time LVS
+# ------------------------------------------------------------------
+
+gds: $(LAYOUTS)
+
+build/gds/%.gds: cells/$$*/$$*.py $(TOKRING) | setup
+	mkdir -p $(@D)
+	$(PY) cells/$*/$*.py $@
+
+lvs: $(LVS_DONE)
+
+build/lvs/%/passed: build/gds/%.gds build/netlist/%.spice | setup
+	rm -rf $(@D) && mkdir -p $(@D)
+	$(PY) $(LVS_DECK) --layout=build/gds/$*.gds --netlist=build/netlist/$*.spice \
+	    --topcell=$* --run_dir=$(@D) > $(@D)/run_lvs.log 2>&1 \
+	    || { tail -n 20 $(@D)/run_lvs.log; exit 1; }
+	grep -q "Congratulations! Netlists match" $(@D)/run_lvs.log \
+	    || { echo "LVS of $* does not match, see $(@D)/run_lvs.log" >&2; exit 1; }
+	touch $@
+
+# ------------------------------------------------------------------
+# Abstracts and extraction
+# ------------------------------------------------------------------
+
+lef: $(LEFS)
+
+build/lef/%.lef: build/gds/%.gds build/netlist/%.spice $(TOKRING) | setup
+	mkdir -p $(@D)
+	$(PY) -m tokring.lef build/gds/$*.gds $* $@ \
+	    "$$(sed -n 's/^\.subckt $* //p' build/netlist/$*.spice)"
+
+views: lef
+	cp $(LEFS) lef/
+
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/nclp.toml
+	signoff extract signoff/nclp.toml $*
+
+# ------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------
+
+test: all
+	$(PY) -m pytest -q tests
+	signoff run signoff/nclp.toml
+
+clean:
+	rm -rf build
+
+# ------------------------------------------------------------------
+# Stack sizing
+# ------------------------------------------------------------------
+
+sizing: build/netlist/nclp_th22_1.spice
+	python3 benches/sizing/th22_sizing.py

@@ -1,0 +1,74 @@
+<!-- ------------------------------------------------------------------
+     README.md    The tokring_nclp cell library
+     ------------------------------------------------------------------ -->
+
+# tokring_nclp
+
+tokring_nclp is a library of static NCL+ threshold gates with hysteresis for
+IHP SG13G2. The gates work under the return-to-one encoding, in which a
+dual-rail wire rests at spacer (both rails high) and is asserted low. Every
+transistor is an sg13_lv device at 1.2 V. The leaves are row cells on the
+kit's CoreSite, so they abut sg13g2_stdcell cells and are placed and routed by
+OpenROAD like any standard cell. The library is meant for designers of
+self-timed dual-rail datapaths who need cells that hold after extraction.
+
+The design is described in doc/datasheet.rst, and the review of the plan with
+the project's answers is in doc/design_review.rst.
+
+## Status
+
+The first cell, nclp_th22_1 (the C-element), is drawn, matched and extracted.
+Its Liberty and Verilog views, the other leaves, the adder macro nclp_add4,
+the block nclp_demo and the studies are not built yet. Each of them has a row
+in signoff/pending, which is the one list of what is not met.
+
+## Commands
+
+Two commands are used:
+
+| Command | What it does |
+|---|---|
+| `make` | Sets up the Python environment, then builds every cell: schematic netlist, layout, design-time LVS, LEF and extracted netlist. |
+| `make test` | Runs the project's tests, then `signoff run signoff/nclp.toml`. |
+
+`make views` copies the built LEF files to lef/, where they are committed.
+`make sizing` reruns the ngspice sweep that sized the set and reset networks.
+CI runs `.ci/run` on a clean clone.
+
+## Tools
+
+The kit must be installed under `$PDK_ROOT` (ihp-sg13g2). The tools below must
+be on PATH. No Debian package is installed by CI, because the machine carries
+them all.
+
+| Tool | Use |
+|---|---|
+| xschem 3.4 | schematics and their netlists |
+| KLayout 0.30 | layouts (klayout.db) and the kit's design-time LVS deck |
+| ngspice 45 | sizing and, later, characterisation |
+| Magic and netgen | used by `signoff` for extraction and LVS |
+| `signoff` | the project's sign-off command |
+| python3 (3.11) | a virtual environment in .venv with the packages of requirements.txt |
+
+`signoff` is the project's sign-off. A design is signed off only when the
+last line of `signoff run signoff/nclp.toml` reads SIGNOFF PASS. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending.
+
+Parasitics come from Magic through `signoff extract`, which writes
+build/extracted/CELL.spice. klayout-pex is not used, because the sign-off
+simulations are run on Magic's netlist and another extraction would differ
+from it by more than the arcs check allows.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| cells/CELL/ | schematic, symbol and layout script of each leaf |
+| tokring/ | Python package: layout helpers and the LEF writer |
+| benches/ | ngspice decks and their drivers |
+| lef/ | committed LEF views |
+| signoff/ | nclp.toml, the locked nclp.limits.toml, and pending |
+| tests/ | pytest tests, tests/cases/ (inputs written here), tests/faults/ (deliberate test bugs) |
+| doc/ | datasheet.rst, design_review.rst |
+
+Everything that is built goes under build/, which is never committed.
