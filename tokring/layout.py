@@ -96,7 +96,7 @@ class Cell:
     def save(self, path):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_suffix(".partial.gds")
+        partial = path.with_suffix(".partial" + path.suffix)
         self.layout.write(str(partial))
         partial.replace(path)
 
@@ -147,6 +147,8 @@ def contact(cell, x, y):
 
 def contact_column(cell, x, y_low, count):
     """A column of Cont from y_low upward, with the Metal1 that covers it."""
+    if count < 1:
+        raise ValueError(f"{cell.name}: a contact column at {x} {y_low} needs a contact")
     centres = [y_low + CONT / 2 + index * (CONT + CONT_SPACE) for index in range(count)]
     for y in centres:
         contact(cell, x, y)
@@ -225,12 +227,16 @@ class Strip:
                 raise ValueError(f"{name}: gate {gate.net} width {gate.width} under {MIN_WIDTH}")
         if sense not in (1, -1):
             raise ValueError(f"{name}: sense must be +1 or -1")
+        for end in (items[0], items[-1]):
+            if not end.contacts:
+                raise ValueError(f"{name}: end node {end.net} must be contacted")
         self.name = name
         self.items = items
         self.nodes = items[0::2]
         self.gates = items[1::2]
         self.edge = edge
         self.sense = sense
+        self.placed = False
 
     # --------------------------------------------------------------
     # Geometry along y
@@ -289,6 +295,7 @@ class Strip:
                 cursor += GATE_LENGTH
         self.left = snap(x)
         self.right = snap(cursor)
+        self.placed = True
         return self.right
 
     # --------------------------------------------------------------
@@ -297,6 +304,8 @@ class Strip:
 
     def draw(self, cell):
         """Activ, gates and contacts; gates end in plain end caps."""
+        if not self.placed:
+            raise ValueError(f"{self.name}: must be placed before it is drawn")
         pieces = []
         for index, gate in enumerate(self.gates):
             before, after = self.nodes[index], self.nodes[index + 1]
@@ -315,12 +324,13 @@ class Strip:
             right = node.x + CONT / 2 + CONT_ENCLOSURE
 
             # close a notch between the contact zone and a wider gate's Activ
-            for piece in pieces:
-                if piece[1] > high or piece[3] < low:
-                    continue
-                if 0 < piece[0] - right < ACTIV_SPACE and piece[0] <= node.right:
+            touching = [piece for piece in pieces if piece[1] <= high and piece[3] >= low]
+            if not touching:
+                raise ValueError(f"{self.name}: contacts of node {node.net} lie off every gate's Activ")
+            for piece in touching:
+                if 0 < snap(piece[0] - right) < ACTIV_SPACE - GRID / 2 and piece[0] <= node.right:
                     right = piece[0]
-                if 0 < left - piece[2] < ACTIV_SPACE and piece[2] >= node.left:
+                if 0 < snap(left - piece[2]) < ACTIV_SPACE - GRID / 2 and piece[2] >= node.left:
                     left = piece[2]
             cell.box("Activ", left, low, right, high)
             node.centres = contact_column(cell, node.x, low + CONT_ENCLOSURE, node.contacts)
@@ -347,7 +357,8 @@ def place_together(x, *strips):
     """Place strips that share gate columns, each node as long as the longest."""
     counts = {len(strip.nodes) for strip in strips}
     if len(counts) != 1:
-        raise ValueError("strips placed together must have as many nodes")
+        names = ", ".join(strip.name for strip in strips)
+        raise ValueError(f"{names}: strips placed together must have as many nodes")
     lengths = [max(values) for values in zip(*(strip.lengths() for strip in strips))]
     for strip in strips:
         strip.place(x, lengths)
