@@ -1,0 +1,303 @@
+.. ------------------------------------------------------------------
+.. datasheet.rst    Datasheet of the tokring_nclp library
+.. ------------------------------------------------------------------
+
+=========================
+tokring_nclp datasheet
+=========================
+
+1. Design
+=========
+
+tokring_nclp is a library of static threshold gates with hysteresis for
+self-timed dual-rail datapaths in IHP SG13G2. The gates work under the NCL+
+(return-to-one) encoding, in which the gate style follows Section III of "High
+Speed Energy Efficient Clock-Less Approach for Designing Asynchronous
+Architectures". Every transistor is an sg13_lv_nmos or sg13_lv_pmos device with
+L = 0.13 um at a nominal supply of 1.2 V. The leaves are row cells on the kit's
+CoreSite, so they abut sg13g2_stdcell cells in every flip and are placed and
+routed by OpenROAD like any standard cell.
+
+Schematics are drawn in xschem and are the source of every netlist. Layouts are
+drawn by KLayout Python scripts with klayout.db, each into one flat cell named
+after the leaf. Parasitics are extracted by Magic through ``signoff extract``,
+and the library is signed off by the ``signoff`` command.
+
+The cell drawn so far is listed below. The other leaves of the plan (nclp_th12_1,
+nclp_th23_1, nclp_th34w2_1, nclp_th44_1, nclp_reg_1 and nclp_regd_1) are not
+built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Inputs
+     - Y falls (DATA) when
+     - Y rises (spacer) when
+     - Otherwise
+   * - nclp_th22_1
+     - A, B
+     - A and B are low
+     - A and B are high
+     - Y holds
+
+2. Encoding and handshake
+=========================
+
+A dual-rail signal has a true rail (T) and a false rail (F), and a wire is
+asserted when it is low. The four wire states are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - T
+     - F
+   * - Spacer
+     - 1
+     - 1
+   * - DATA0
+     - 1
+     - 0
+   * - DATA1
+     - 0
+     - 1
+   * - Illegal
+     - 0
+     - 0
+
+The handshake is four-phase. Each register rank drives an acknowledge KO that
+is high when the rank holds spacer on every bit, which requests DATA, and low
+when it holds DATA on every bit, which requests spacer. The acknowledge input
+KI of a rank is the KO of the next rank. A register rail is the C-element
+Q = C(D, !KI), so that with KI high the rail may fall to DATA and with KI low it
+may rise to spacer.
+
+Each NCL+ gate is the dual of its NCL counterpart on inverted wires. A THmn gate
+falls when at least m inputs are low and rises when every input is high, and
+holds otherwise.
+
+3. Physical template
+====================
+
+Every leaf is drawn on the template below, which matches the kit's row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Site
+     - CoreSite, 0.48 um by 3.78 um
+   * - Cell width
+     - a whole number of sites
+   * - Supply rails
+     - Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 um (VDD),
+       full cell width
+   * - NWell
+     - y = 1.75 um to 4.17 um, 0.24 um past each side
+   * - Taps
+     - Activ 0.30 um high under both rails, edge to edge, one Cont per site;
+       pSD over the substrate tap, 0.03 um past it on every side
+   * - PMOS implant
+     - pSD from y = 1.80 um to 3.60 um, edge to edge
+   * - Signal pins
+     - Metal1, each with at least two access points on the vertical track
+       grid x = k * 0.48 um
+   * - Labels
+     - one text per port on Metal1 (8/25), on the pin shape
+   * - Boundary
+     - prBoundary (189/4) on the cell outline
+
+An access point is a track where a Via1 landing of Metal1 (0.29 um by 0.21 um,
+either way round) fits inside the pin. The LEF writer refuses a pin with fewer
+than two, a cell whose width is not a whole number of sites, and a cell with
+subcells.
+
+NMOS devices are drawn from y = 0.48 um upward, which keeps their gates 0.30 um
+from the substrate tap's pSD. PMOS devices are drawn from y = 3.30 um downward,
+which keeps their gates 0.30 um inside the PMOS implant. Between the two halves
+runs a channel of horizontal Metal1 lines and GatPoly contacts.
+
+4. nclp_th22_1
+==============
+
+4.1 Function
+------------
+
+nclp_th22_1 is the C-element of the library. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - A, B
+     - input
+     - rails of the two operands
+   * - Y
+     - output
+     - falls when A and B are both low, rises when both are high
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+4.2 Transistors
+---------------
+
+The cell has an internal node ZN and an output inverter, Y = !ZN. Four networks
+drive ZN, and no two of them conduct at once, so the cell is ratioless. The
+devices are listed in the table below, with the widths that the sizing of
+Section 4.3 chose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Drain, gate, source
+     - W (um)
+     - Network
+   * - MN1, MN2
+     - sg13_lv_nmos
+     - ZN, A, ns and ns, B, VSS
+     - 0.48
+     - reset: every input high drives ZN low
+   * - MP1, MP2
+     - sg13_lv_pmos
+     - ZN, A, ps and ps, B, VDD
+     - 0.96
+     - set: both inputs low drive ZN high
+   * - MN3
+     - sg13_lv_nmos
+     - ZN, Y, nh
+     - 0.15
+     - hold1, gated by Y
+   * - MN4, MN5
+     - sg13_lv_nmos
+     - nh, A, VSS and nh, B, VSS
+     - 0.15
+     - hold1, either input high
+   * - MP3
+     - sg13_lv_pmos
+     - ZN, Y, ph
+     - 0.15
+     - hold0, gated by Y
+   * - MP4, MP5
+     - sg13_lv_pmos
+     - ph, A, VDD and ph, B, VDD
+     - 0.15
+     - hold0, either input low
+   * - MN6, MP6
+     - sg13_lv_nmos, sg13_lv_pmos
+     - Y, ZN, VSS and Y, ZN, VDD
+     - 0.74, 1.12
+     - output inverter, the drive of sg13g2_inv_1
+
+The hold networks carry no contention and are drawn at the least width that the
+rules allow, 0.15 um. Their contacts sit in Activ widened to 0.30 um, 0.07 um
+away from the gate. The hold transistors gated by Y sit next to ZN, so that each
+parallel pair shares its supply contact.
+
+4.3 Sizing
+----------
+
+The set and reset widths were chosen by an ngspice sweep on the schematic
+netlist at the typical corner (mos_tt, 1.2 V, 25 C) with 10 fF on Y and
+straight input ramps of 60 ps. The DATA delay runs from the last input's 50%
+fall to Y's 50% fall, and the spacer delay from the last input's 50% rise to
+Y's 50% rise. Each is the slower of A last and B last. The mismatch is
+``|DATA - spacer| / min(DATA, spacer)``, and the limit is 30%.
+
+The sweep covered the set width from 0.48 um to 0.96 um and the reset width
+from 0.30 um to 0.96 um in steps of 0.06 um. The upper bounds are the room in
+the template between the channel's contacts and the rails. Among the pairs under
+30%, the one with the least worst delay was picked, and pairs within 2% of that
+delay went to the least total width. The result is given in the table below,
+from the run of ``make sizing`` whose report is benches/sizing/th22_sizing.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Set width (MP1, MP2)
+     - 0.96 um
+   * - Reset width (MN1, MN2)
+     - 0.48 um
+   * - DATA delay
+     - 121.0 ps
+   * - Spacer delay
+     - 122.9 ps
+   * - Mismatch
+     - 1.5%
+
+The set width sits at the top of its range, where the DATA delay still falls
+with width. The pair (0.90 um, 0.48 um) missed the 2% tie band by 0.05 ps, so a
+small change of models or deck can move the pick there. The DATA delay at the
+pick was measured a second time from the printed waveform on a 0.1 ps step and
+differs from ngspice's measure by 0.01%.
+
+The sizes were then confirmed on the extracted netlist by the bench balance
+(benches/balance/th22_balance.spice), which ``signoff run`` simulates at both
+corners with spec row th22_balance. The figures of the run in CI are given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DATA delay
+     - Spacer delay
+     - Mismatch
+   * - typ_1p20V_25C
+     - 129.9 ps
+     - 137.5 ps
+     - 5.9%
+   * - slow_1p08V_125C
+     - 201.3 ps
+     - 217.5 ps
+     - 8.0%
+
+4.4 Layout and area
+-------------------
+
+The cell is 10 sites wide. Its transistors lie in two strips of shared Activ.
+The left strip holds the output inverter and the parallel hold pairs, and the
+right strip holds the hold transistors gated by Y and the set and reset stacks.
+ZN crosses the channel through a GatPoly jumper, under the A and B lines. The
+figures below come from ``signoff run signoff/nclp.toml`` (area, wiring) and
+from lef/nclp_th22_1.lef (antenna areas).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Size
+     - 4.80 um by 3.78 um
+   * - Area
+     - 18.144 um\ :sup:`2`
+   * - Wiring capacitance after extraction
+     - 5.44 fF
+   * - Gate area on A and on B (ANTENNAGATEAREA)
+     - 0.2262 um\ :sup:`2`
+   * - Diffusion area on Y (ANTENNADIFFAREA)
+     - 0.6324 um\ :sup:`2`
+
+Parasitics are extracted as capacitance only, which is signoff's default. A run
+of the balance bench on an RC extraction (the same configuration with
+``parasitics = "rc"``) moved every delay of Section 4.3 by less than 1 ps
+(0.6%) at both corners, so the wire resistance, the ZN jumper's included, is
+left out.
+
+4.5 Sign-off
+------------
+
+The drawn checks of ``signoff run`` pass for nclp_th22_1: drc (the kit's
+KLayout deck), abutment with itself and three kit cells in every flip, lvs
+(Magic and netgen), pex, lef and original. The design-time LVS of ``make``
+runs the kit's KLayout deck (run_lvs.py) against the xschem netlist. The
+checks of the models (logic, liberty and arcs) wait for the characteriser, and
+the routed check waits for nclp_demo. Both are listed in signoff/pending.

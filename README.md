@@ -32,7 +32,10 @@ Two commands are used:
 | `make test` | Runs the project's tests, then `signoff run signoff/nclp.toml`. |
 
 `make views` copies the built LEF files to lef/, where they are committed.
-`make sizing` reruns the ngspice sweep that sized the set and reset networks.
+`make sizing` reruns the ngspice sweep that sized the set and reset networks
+(about two minutes); it is not part of CI. The balance bench, which holds the
+extracted cell's DATA and spacer delays within 30% of each other, runs inside
+`signoff run`.
 CI runs `.ci/run` on a clean clone.
 
 ## Tools
@@ -65,7 +68,7 @@ from it by more than the arcs check allows.
 |---|---|
 | cells/CELL/ | schematic, symbol and layout script of each leaf |
 | tokring/ | Python package: layout helpers and the LEF writer |
-| benches/ | ngspice decks and their drivers |
+| benches/ | ngspice decks and their drivers (sizing sweep, balance bench) |
 | lef/ | committed LEF views |
 | signoff/ | nclp.toml, the locked nclp.limits.toml, and pending |
 | tests/ | pytest tests, tests/cases/ (inputs written here), tests/faults/ (deliberate test bugs) |
