@@ -11,27 +11,14 @@ from decimal import Decimal
 
 import klayout.db as db
 
+from tokring.layout import GRID, LAYERS, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH
+
 
 # ------------------------------------------------------------------
 # Layers and template
 # ------------------------------------------------------------------
 
-LAYERS = {
-    "Activ":       (1, 0),
-    "GatPoly":     (5, 0),
-    "Cont":        (6, 0),
-    "Metal1":      (8, 0),
-    "Metal1.text": (8, 25),
-    "Via1":        (19, 0),
-    "Metal2":      (10, 0),
-    "prBoundary":  (189, 4),
-}
-
-GRID        = 0.005
-SITE_WIDTH  = 0.48
-ROW_HEIGHT  = 3.78
-RAIL_WIDTH  = 0.44
-SITE_NAME   = "CoreSite"
+SITE_NAME = "CoreSite"
 
 # Metal1 enclosure of Via1, in both orientations
 LANDINGS = ((0.29, 0.21), (0.21, 0.29))

@@ -4,10 +4,10 @@
 
 import sys
 
-from tokring.layout import (CONT, METAL_END, METAL_SPACE, METAL_WIDTH, POLY_SPACE,
-                            SITE_WIDTH, Cell, Gate, Node, Strip, contact,
-                            pmos_implant, place_together, poly_contact, snap,
-                            template)
+from tokring.layout import (CONT, CONT_ENCLOSURE, CONT_GATE_SPACE, GATE_LENGTH,
+                            JOG_GATE_SPACE, METAL_END, METAL_WIDTH, POLY_SPACE,
+                            SITE_WIDTH, Cell, Gate, Node, Strip, pmos_implant,
+                            place_together, poly_contact, snap, template)
 
 NAME = "nclp_th22_1"
 
@@ -48,9 +48,12 @@ def centre(line):
 
 def strips():
     """Left strip: inverter and hold pair; right strip: hold Y, set and reset."""
-    # room in the ZN node for the poly jumper: poly space, pad, and the A pad of the set gate
-    jumper_before = POLY_SPACE + PAD / 2 - CONT / 2 - 0.14
-    jumper_after = PAD / 2 + POLY_SPACE + 0.17 - (CONT / 2 + 0.11)
+    # The ZN node holds the poly jumper over its contact, a poly space from the
+    # hold gate and from the A pad, which overhangs the stack's A gate.
+    jumper_offset = POLY_SPACE + PAD / 2
+    zn_length = 2 * POLY_SPACE + PAD + (PAD - GATE_LENGTH)
+    jumper_before = jumper_offset - CONT / 2 - (CONT_ENCLOSURE + JOG_GATE_SPACE)
+    jumper_after = zn_length - (jumper_offset + CONT / 2) - CONT_GATE_SPACE
 
     left_n = Strip("left nmos", [
         Node("Y", contacts=2), Gate("ZN", W_INV_N),
@@ -127,7 +130,7 @@ def draw(path):
 
     inverter = left_n.gates[0]
     zn_pad_x = snap(inverter.left + PAD / 2)
-    poly_contact(cell, zn_pad_x, ZN_PAD_Y, left=0.07, right=PAD - CONT - 0.07 - 0.0)
+    poly_contact(cell, zn_pad_x, ZN_PAD_Y)
     cell.box("Metal1", zn_pad_x - half, ZN_PAD_Y - CONT / 2 - METAL_END,
              zn_pad_x + half, ZN_PAD_Y + CONT / 2 + METAL_END)
     cell.box("Metal1", zn_pad_x - half, ZN_LINE[0], jumper_x + half + METAL_END, ZN_LINE[1])
@@ -140,7 +143,7 @@ def draw(path):
     stack_a, stack_b = right_n.gates[1], right_n.gates[2]
     a_y, b_y = centre(A_LINE), centre(B_LINE)
 
-    poly_contact(cell, hold_a.centre, a_y, left=0.07 + 0.0, right=0.07)
+    poly_contact(cell, hold_a.centre, a_y)
     poly_contact(cell, hold_b.centre, b_y)
     stack_a_x = snap(stack_a.right - PAD / 2)
     stack_b_x = snap(stack_b.left + PAD / 2)
