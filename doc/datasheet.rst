@@ -301,3 +301,27 @@ KLayout deck), abutment with itself and three kit cells in every flip, lvs
 runs the kit's KLayout deck (run_lvs.py) against the xschem netlist. The
 checks of the models (logic, liberty and arcs) wait for the characteriser, and
 the routed check waits for nclp_demo. Both are listed in signoff/pending.
+
+5. Budgets
+==========
+
+CI must finish within 60 minutes on two cores. The times of this step's CI
+are given below, from a run on a clean clone restricted to two cores with
+``taskset -c 0,1``. Each step was timed on its own in that clone, and the
+whole of ``.ci/run`` was timed in a second clean clone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall time
+   * - Set-up (virtual environment, klayout and pytest from PyPI)
+     - 12 s
+   * - Netlist, layout, design-time LVS, LEF and extraction of nclp_th22_1
+     - 10 s
+   * - pytest (160 tests)
+     - 2.5 s
+   * - ``signoff run signoff/nclp.toml``
+     - 32 s
+   * - ``.ci/run`` as a whole
+     - 61 s
