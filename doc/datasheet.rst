@@ -241,7 +241,8 @@ differs from ngspice's measure by 0.01%.
 
 The sizes were then confirmed on the extracted netlist by the bench balance
 (benches/balance/th22_balance.spice), which ``signoff run`` simulates at both
-corners with spec row th22_balance. The figures of the run in CI are given
+corners with spec row th22_balance. The sweep runs the same deck, with the
+typical models and the schematic netlist added in front of it. The figures of the run in CI are given
 below.
 
 .. list-table::

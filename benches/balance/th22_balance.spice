@@ -1,4 +1,4 @@
-* nclp_th22_1 balance: DATA and spacer delays at 10 fF after extraction
+* nclp_th22_1 balance: DATA and spacer delays at 10 fF
 * ------------------------------------------------------------------
 * th22_balance.spice    DATA against spacer delay of nclp_th22_1
 * ------------------------------------------------------------------
@@ -31,6 +31,12 @@ Xdut A B Y VDD VSS nclp_th22_1
 .meas tran data_ps      param='max(data_a, data_b) * 1e12'
 .meas tran spacer_ps    param='max(spacer_a, spacer_b) * 1e12'
 .meas tran mismatch_pct param='abs(data_ps - spacer_ps) / min(data_ps, spacer_ps) * 100'
+
+* output held while only the first input has moved
+.meas tran hold_b_data   find v(Y) at=0.98n
+.meas tran hold_b_spacer find v(Y) at=1.98n
+.meas tran hold_a_data   find v(Y) at=2.98n
+.meas tran hold_a_spacer find v(Y) at=3.98n
 
 .control
 set num_threads=1

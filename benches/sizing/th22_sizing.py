@@ -14,13 +14,15 @@ from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parents[2]
 CELL     = "nclp_th22_1"
-DECK     = ROOT / "benches" / "sizing" / "th22_sizing.spice"
+DECK     = ROOT / "benches" / "balance" / "th22_balance.spice"
 NETLIST  = ROOT / "build" / "netlist" / f"{CELL}.spice"
 RUNS     = ROOT / "build" / "sizing"
 REPORT   = ROOT / "benches" / "sizing" / "th22_sizing.txt"
 COMMAND  = "make sizing"
 
 VDD            = 1.2
+PREAMBLE       = (f".lib cornerMOSlv.lib mos_tt\n.include {CELL}.spice\n"
+                  f".param vdd = {VDD}\n.temp 25\n")
 WSET_NM        = range(480, 961, 60)
 WRESET_NM      = range(300, 961, 60)
 MISMATCH_LIMIT = 0.30
@@ -256,7 +258,10 @@ def run_deck(folder, netlist_text, label, step=None):
                 folder / ".spiceinit")
     (folder / f"{CELL}.spice").write_text(netlist_text)
 
-    deck = DECK.read_text()
+    # The balance deck leaves models, cells and supply to signoff, so they are
+    # added here after its title line.
+    title, _, body = DECK.read_text().partition("\n")
+    deck = "\n".join([title, PREAMBLE, body])
     if step is not None:
         deck, count = re.subn(r"^\.tran\s+\S+\s+(\S+)\s+(\S+)\s+\S+",
                               rf".tran {step} \1 \2 {step}", deck, flags=re.MULTILINE)
