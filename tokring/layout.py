@@ -170,11 +170,6 @@ def poly_contact(cell, x, y, left=CONT_ENCLOSURE, right=CONT_ENCLOSURE,
     return contact(cell, x, y)
 
 
-def via_free_metal(cell, x1, y1, x2, y2):
-    """Metal1 that holds no contact (straps and pins)."""
-    return cell.box("Metal1", x1, y1, x2, y2)
-
-
 # ------------------------------------------------------------------
 # Transistor strips
 # ------------------------------------------------------------------
