@@ -50,7 +50,6 @@ END_CAP         = 0.18      # Gat.c
 POLY_SPACE      = 0.18      # Gat.b
 METAL_END       = 0.05      # M1.c1
 METAL_WIDTH     = 0.16
-METAL_SPACE     = 0.18
 
 
 def snap(value):
