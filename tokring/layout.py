@@ -44,6 +44,7 @@ CONT_SPACE      = 0.18
 CONT_ENCLOSURE  = 0.07      # Activ and GatPoly around Cont
 CONT_GATE_SPACE = 0.11      # Cnt.f
 JOG_GATE_SPACE  = 0.07      # Gat.d, a wider Activ piece beside a narrow gate
+NARROW_CONT_SPACE = CONT_ENCLOSURE + JOG_GATE_SPACE   # Cont beside a gate narrower than its zone
 SOURCE_REACH    = 0.23      # Act.c
 ACTIV_SPACE     = 0.21      # Act.b
 END_CAP         = 0.18      # Gat.c
@@ -251,7 +252,7 @@ class Strip:
             return CONT_ENCLOSURE
         if node.shift >= -1e-9 and node.shift + self.zone_height(node) <= gate.width + 1e-9:
             return CONT_GATE_SPACE
-        return CONT_ENCLOSURE + JOG_GATE_SPACE
+        return NARROW_CONT_SPACE
 
     # --------------------------------------------------------------
     # Placement along x

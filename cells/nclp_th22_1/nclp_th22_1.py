@@ -4,8 +4,8 @@
 
 import sys
 
-from tokring.layout import (CONT, CONT_ENCLOSURE, CONT_GATE_SPACE, GATE_LENGTH,
-                            JOG_GATE_SPACE, METAL_END, METAL_WIDTH, POLY_SPACE,
+from tokring.layout import (CONT, CONT_GATE_SPACE, GATE_LENGTH, METAL_END,
+                            METAL_WIDTH, NARROW_CONT_SPACE, POLY_SPACE,
                             SITE_WIDTH, Cell, Gate, Node, Strip, pmos_implant,
                             place_together, poly_contact, snap, template)
 
@@ -52,7 +52,7 @@ def strips():
     # hold gate and from the A pad, which overhangs the stack's A gate.
     jumper_offset = POLY_SPACE + PAD / 2
     zn_length = 2 * POLY_SPACE + PAD + (PAD - GATE_LENGTH)
-    jumper_before = jumper_offset - CONT / 2 - (CONT_ENCLOSURE + JOG_GATE_SPACE)
+    jumper_before = jumper_offset - CONT / 2 - NARROW_CONT_SPACE
     jumper_after = zn_length - (jumper_offset + CONT / 2) - CONT_GATE_SPACE
 
     left_n = Strip("left nmos", [
