@@ -13,6 +13,10 @@ LVS_DECK   := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 VENV       := .venv
 PY         := $(VENV)/bin/python
 CELLS      := nclp_th22_1
+CORNERS    := typ_1p20V_25C slow_1p08V_125C
+TYPICAL    := typ_1p20V_25C
+LIMITS     := signoff/nclp.limits.toml
+FUNCTIONS  := cells/functions.txt
 
 export PDK PDK_ROOT
 export PYTHONPATH := $(CURDIR)
@@ -22,11 +26,15 @@ LAYOUTS    := $(CELLS:%=build/gds/%.gds)
 LVS_DONE   := $(CELLS:%=build/lvs/%/passed)
 LEFS       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
+CHARACTERISED := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/%/$(corner).json))
+LIBERTY    := $(CORNERS:%=build/lib/tokring_nclp_%.lib)
+MODELS     := $(CELLS:%=build/verilog/%.v)
 TOKRING    := $(wildcard tokring/*.py)
 
-.PHONY: all setup netlist gds lvs lef views extract sizing test clean
+.PHONY: all setup netlist gds lvs lef views extract characterise liberty verilog figures sizing test clean
+.DELETE_ON_ERROR:
 
-all: setup netlist gds lvs lef extract
+all: setup netlist gds lvs lef extract liberty verilog
 
 # ------------------------------------------------------------------
 # Set-up
@@ -93,13 +101,42 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice $(TOKRING) | setup
 	$(PY) -m tokring.lef build/gds/$*.gds $* $@ \
 	    "$$(sed -n 's/^\.subckt $* //p' build/netlist/$*.spice)"
 
-views: lef
+views: lef liberty verilog
 	cp $(LEFS) lef/
+	cp $(LIBERTY) lib/
+	cp $(MODELS) verilog/
 
 extract: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/nclp.toml
 	signoff extract signoff/nclp.toml $*
+
+# ------------------------------------------------------------------
+# Characterisation, Liberty and Verilog models
+# ------------------------------------------------------------------
+
+characterise: $(CHARACTERISED)
+
+# One run gives every corner of a cell, with its ngspice jobs spread over the
+# cores that the process may use.
+$(foreach corner,$(CORNERS),build/char/%/$(corner).json): build/extracted/%.spice $(FUNCTIONS) $(LIMITS) \
+        tokring/characterise.py tokring/files.py tokring/function.py | setup
+	$(PY) -m tokring.characterise $* --netlist build/extracted/$*.spice --limits $(LIMITS) --out build/char/$*
+
+liberty: $(LIBERTY)
+
+build/lib/tokring_nclp_%.lib: $(CELLS:%=build/char/%/$$*.json) $(LAYOUTS) $(FUNCTIONS) $(TOKRING) | setup
+	mkdir -p $(@D)
+	$(PY) -m tokring.liberty $@ $* 'build/gds/{cell}.gds' $(CELLS:%=build/char/%/$*.json)
+
+verilog: $(MODELS)
+
+build/verilog/%.v: build/lib/tokring_nclp_$(TYPICAL).lib $(FUNCTIONS) $(TOKRING) | setup
+	mkdir -p $(@D)
+	$(PY) -m tokring.verilog $* $< $@
+
+figures: views
+	$(PY) benches/figures/th22_figures.py benches/figures/th22_figures.txt
 
 # ------------------------------------------------------------------
 # Tests and sign-off

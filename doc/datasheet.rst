@@ -293,17 +293,241 @@ of the balance bench on an RC extraction (the same configuration with
 (0.6%) at both corners, so the wire resistance, the ZN jumper's included, is
 left out.
 
-4.5 Sign-off
+4.5 Timing and power
+--------------------
+
+The figures below are read from the committed Liberty files (lib/) at an input
+slew of 18.6 ps and a load of 10 fF, interpolated linearly between grid points.
+They were written by benches/figures/th22_figures.py into
+benches/figures/th22_figures.txt, from the Liberty that ``make`` built on this
+commit. The DATA delay is that of Y falling and the spacer delay that of Y
+rising, each from the input that arrives last, which is A at both edges. The
+energy of a cycle is one DATA and one spacer edge from A, the load's
+C·VDD\ :sup:`2` included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - DATA delay
+     - 120.9 ps
+     - 190.3 ps
+   * - Spacer delay
+     - 128.0 ps
+     - 205.5 ps
+   * - Output slew, DATA
+     - 52.0 ps
+     - 84.8 ps
+   * - Output slew, spacer
+     - 62.6 ps
+     - 98.2 ps
+   * - Input capacitance, A and B
+     - 4.383 fF and 3.479 fF
+     - 4.277 fF and 3.379 fF
+   * - Internal energy of a cycle
+     - 17.77 fJ
+     - 14.33 fJ
+   * - Energy of a cycle at 10 fF
+     - 32.17 fJ
+     - 26.00 fJ
+   * - Leakage, mean of the six stable states
+     - 95.7 pW (52.1 to 116.3 pW)
+     - 547.8 pW (361.0 to 696.2 pW)
+
+A C-element can also be built from sg13g2_stdcell gates as
+Y = A·B + Y·(A + B), with sg13g2_and2_1 for A·B, sg13g2_or2_1 for A + B and
+sg13g2_a21o_1 for the sum, whose A1 input takes Y back. The figures below are an
+estimate until the comparison study of the plan (Section 9.3) simulates that
+circuit with its wiring. They are summed from the kit's own Liberty at the same
+slew and load, stage by stage: each first gate is loaded by the a21o_1 pin
+that it drives, and the a21o_1 by 10 fF plus its own A1 pin. They come from the
+same run of benches/figures/th22_figures.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - nclp_th22_1
+     - Kit-gate C-element (estimate)
+   * - Area
+     - 18.144 um\ :sup:`2`
+     - 30.845 um\ :sup:`2`
+   * - DATA delay, typ_1p20V_25C
+     - 120.9 ps
+     - 235.8 ps (or2_1, then a21o_1 from A2)
+   * - Spacer delay, typ_1p20V_25C
+     - 128.0 ps
+     - 157.9 ps (and2_1, then a21o_1 from B1)
+   * - DATA delay, slow_1p08V_125C
+     - 190.3 ps
+     - 365.7 ps
+   * - Spacer delay, slow_1p08V_125C
+     - 205.5 ps
+     - 246.8 ps
+
+4.6 Sign-off
 ------------
 
-The drawn checks of ``signoff run`` pass for nclp_th22_1: drc (the kit's
-KLayout deck), abutment with itself and three kit cells in every flip, lvs
-(Magic and netgen), pex, lef and original. The design-time LVS of ``make``
-runs the kit's KLayout deck (run_lvs.py) against the xschem netlist. The
-checks of the models (logic, liberty and arcs) wait for the characteriser, and
-the routed check waits for nclp_demo. Both are listed in signoff/pending.
+Every check of ``signoff run`` that applies to a leaf passes for nclp_th22_1.
+The drawn checks are drc (the kit's KLayout deck), abutment with itself and
+three kit cells in every flip, lvs (Magic and netgen), pex, lef and original.
+The model checks are logic, liberty and arcs at both corners, and rebuilt
+pairs the committed LEF, Liberty and Verilog with the ones just built. The
+design-time LVS of ``make`` runs the kit's KLayout deck (run_lvs.py) against
+the xschem netlist. The routed check waits for nclp_demo and is listed in
+signoff/pending.
 
-5. Budgets
+5. Characterisation
+===================
+
+5.1 Method
+----------
+
+The characteriser (tokring/characterise.py) runs ngspice 45 on the netlist
+that ``signoff extract`` writes, build/extracted/CELL.spice, with the kit's
+PSP models at each corner of signoff/nclp.limits.toml. The corners are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS models
+     - VDD
+     - Temperature
+   * - typ_1p20V_25C
+     - mos_tt
+     - 1.20 V
+     - 25 C
+   * - slow_1p08V_125C
+     - mos_ss
+     - 1.08 V
+     - 125 C
+
+Every table uses the kit's 7 by 7 grid, so it compares point by point with
+sg13g2_stdcell. The grid and thresholds are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Input slew (index_1)
+     - 18.6, 96.6, 174, 329.4, 640.8, 1263 and 2507.4 ps
+   * - Load (index_2)
+     - 1, 23.4, 39, 64.8, 108, 180 and 300 fF
+   * - Delay
+     - 50% of the input to 50% of the output
+   * - Slew
+     - 20% to 80%, with a slew derate of 1
+   * - Input waveform
+     - a straight ramp, rail to rail in 1/0.6 of the slew
+
+The arcs come from the function table, cells/functions.txt, which the
+characteriser, the Liberty writer and the Verilog writer all read. For every
+input and each of its edges, the side states are those settings of the other
+inputs, with the output at the opposite rail, in which that edge moves the
+output. Both edges of an input are taken from one transient: the other inputs
+move into the DATA arc's side state, the input falls, the other inputs move
+into the spacer arc's side state, and the input rises. Side inputs move with
+50 ps edges, and every edge is given 1 ns plus 30 ps per femtofarad of the
+row's largest load to settle. Where an arc has several side states, each is run
+at the two extreme grid points (18.6 ps with 1 fF, and 2507.4 ps with 300 fF).
+Each state's delays are scaled by the greatest at that point, and the state
+with the largest sum is then run over the whole grid and written. Each arc of
+nclp_th22_1 has one side state, B low for A falling and B high for A rising.
+
+Each table of the Liberty holds the figure below, from the same transients.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Holds
+   * - cell_fall, cell_rise
+     - delay of Y from the input of the arc, in its ``when`` state
+   * - fall_transition, rise_transition
+     - slew of Y
+   * - internal_power, fall_power
+     - supply energy from the start of the input ramp to the next edge, less
+       the standing current over that time
+   * - internal_power, rise_power
+     - the same, less the load's C·VDD\ :sup:`2`, which the supply delivers
+       on a rising output
+   * - pin capacitance
+     - charge that the input's source delivers over its edge, divided by
+       VDD, at 18.6 ps and averaged over the loads. rise_capacitance and
+       fall_capacitance are the two edges, capacitance their mean.
+   * - leakage_power
+     - VDD times the supply current at the DC operating point of each stable
+       state, one ``when`` per state, and cell_leakage_power their mean
+
+Each ngspice process runs one thread in its own run folder under
+build/char/CELL/CORNER/, and holds the seven loads of one slew as seven
+transients. Every transient is bounded by a count of 40000 time points
+(``stop after``), with a largest step of 50 ps. A failed, missing, truncated or
+unparsed result stops the characteriser with an error that names the cell,
+arc, corner and grid point. Nothing is written to build/char/CELL/CORNER.json
+until every point of that corner has passed, and the Liberty and Verilog
+writers read only those files. Each run lists its processes with their wall
+and user times in build/char/CELL/CORNER.runs.txt. One process of seven
+transients (nclp_th22_1, A, 18.6 ps, typ_1p20V_25C), run alone on this
+machine, took 2.20 s of wall time, 2.15 s of user time and 0.05 s of system
+time, so it ran on one core.
+
+5.2 Views
+---------
+
+``make`` writes build/lib/tokring_nclp_CORNER.lib for each corner and
+build/verilog/CELL.v for each cell, and ``make views`` copies them to lib/ and
+verilog/. A Liberty cell holds its area from the layout's prBoundary, a
+statetable with the internal node ZN (Y = !ZN, as in the transistors), pin
+capacitances, one timing group for each arc with its ``when`` and timing
+sense, one internal_power group for each input and one leakage_power group for
+each stable state. The Verilog model holds a user-defined primitive with state,
+written from the function table, and a specify block whose rise and fall delays
+are the cell_rise and cell_fall entries of the typical Liberty at 96.6 ps and
+23.4 fF. Yosys reads no primitives, so under ``YOSYS`` the primitive is a black
+box.
+
+5.3 Second figures
+------------------
+
+signoff simulates delays, slews, pin capacitance, leakage and the sum of the
+rise and fall energy again. The split of the energy between the two edges and
+the input capacitance are compared once each by a test that runs in CI, as
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Liberty
+     - Second figure
+     - Bound
+   * - Energy of Y falling from A, 96.6 ps, 23.4 fF, typ_1p20V_25C
+     - 11.41 fJ
+     - 11.40 fJ, benches/energy/th22_energy.spice
+     - 10%
+   * - Energy of Y rising from A, same point
+     - 6.27 fJ
+     - 6.30 fJ, same deck
+     - 10%
+   * - Input capacitance of A, typ_1p20V_25C
+     - 4.383 fF
+     - 4.022 fF, hand calculation (tokring/handcap.py)
+     - 30%
+
+The deck integrates the supply current over each edge alone. A swap of the
+rise and fall tables would put the Liberty 45% below the deck on the falling
+edge and 81% above it on the rising edge. The hand calculation sums, for
+the four devices whose gate is A, the channel, overlap and fringe capacitance
+from the kit's PSP parameters and effective lengths, plus 1.674 fF of
+extracted wiring on A. It leaves out the bias dependence of the gate charge.
+
+6. Budgets
 ==========
 
 CI must finish within 60 minutes on two cores. The times of this step's CI

@@ -122,6 +122,6 @@ order of work, the row says so, and signoff/pending holds a row for the part.
      - The LEF writer writes build/lef/, ``make views`` copies to lef/, and
        ``[[rebuilt]]`` pairs the two.
      - Now: ``signoff run``, check rebuilt, and the fault entry
-       ``stale_lef`` (tests/faults/stale_lef.patch), which edits the committed
-       LEF and must fail check rebuilt. Liberty and Verilog pairs come with
-       step 2.
+       ``stale_lef`` (a script, tests/faults/stale_lef.py), which edits the
+       committed LEF and must fail check rebuilt. The Liberty and Verilog
+       views are paired the same way.

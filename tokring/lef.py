@@ -5,12 +5,12 @@
 import argparse
 import os
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from decimal import Decimal
 
 import klayout.db as db
 
+from tokring import files
 from tokring.layout import GRID, LAYERS, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH
 
 
@@ -431,17 +431,7 @@ def write_lef(gds, name, out, ports=None, directions=None):
     """Check the leaf and write its LEF in one replace."""
     text = format_lef(build_macro(gds, name, ports, directions), gds)
 
-    folder = os.path.dirname(os.path.abspath(out))
-    os.makedirs(folder, exist_ok=True)
-    handle, partial = tempfile.mkstemp(dir=folder, prefix=f".{os.path.basename(out)}.", suffix=".partial")
-    try:
-        with os.fdopen(handle, "w", encoding="ascii", newline="\n") as stream:
-            stream.write(text)
-        os.replace(partial, out)
-    except BaseException:
-        if os.path.exists(partial):
-            os.remove(partial)
-        raise
+    files.replace(out, text)
     return text
 
 

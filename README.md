@@ -17,10 +17,11 @@ the project's answers is in doc/design_review.rst.
 
 ## Status
 
-The first cell, nclp_th22_1 (the C-element), is drawn, matched and extracted.
-Its Liberty and Verilog views, the other leaves, the adder macro nclp_add4,
-the block nclp_demo and the studies are not built yet. Each of them has a row
-in signoff/pending, which is the one list of what is not met.
+The first cell, nclp_th22_1 (the C-element), is drawn, matched, extracted and
+characterised at typ_1p20V_25C and slow_1p08V_125C, with its LEF, Liberty and
+Verilog views. The other leaves, the adder macro nclp_add4, the block
+nclp_demo and the studies are not built yet. Each of them has a row in
+signoff/pending, which is the one list of what is not met.
 
 ## Commands
 
@@ -28,10 +29,12 @@ Two commands are used:
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up the Python environment, then builds every cell: schematic netlist, layout, design-time LVS, LEF and extracted netlist. |
+| `make` | Sets up the Python environment, then builds every cell: schematic netlist, layout, design-time LVS, LEF, extracted netlist and characterisation, and from them the Liberty of each corner and the Verilog models. |
 | `make test` | Runs the project's tests, then `signoff run signoff/nclp.toml`. |
 
-`make views` copies the built LEF files to lef/, where they are committed.
+`make views` copies the built LEF, Liberty and Verilog files to lef/, lib/ and
+verilog/, where they are committed. `make figures` rewrites the datasheet's
+timing and power figures (benches/figures/th22_figures.txt) from lib/.
 `make sizing` reruns the ngspice sweep that sized the set and reset networks
 (about two minutes); it is not part of CI. The balance bench, which holds the
 extracted cell's DATA and spacer delays within 30% of each other, runs inside
@@ -48,7 +51,8 @@ them all.
 |---|---|
 | xschem 3.4 | schematics and their netlists |
 | KLayout 0.30 | layouts (klayout.db) and the kit's design-time LVS deck |
-| ngspice 45 | sizing and, later, characterisation |
+| ngspice 45 | sizing, characterisation and the energy bench |
+| Icarus Verilog, OpenSTA and Yosys | tests of the Verilog and Liberty writers |
 | Magic and netgen | used by `signoff` for extraction and LVS |
 | `signoff` | the project's sign-off command |
 | python3 (3.11) | a virtual environment in .venv with the packages of requirements.txt |
@@ -67,9 +71,10 @@ from it by more than the arcs check allows.
 | Folder | Holds |
 |---|---|
 | cells/CELL/ | schematic, symbol and layout script of each leaf |
-| tokring/ | Python package: layout helpers and the LEF writer |
-| benches/ | ngspice decks and their drivers (sizing sweep, balance bench) |
-| lef/ | committed LEF views |
+| cells/functions.txt | function table of every leaf, read by the characteriser and both writers |
+| tokring/ | Python package: layout helpers, LEF writer, characteriser, Liberty and Verilog writers |
+| benches/ | ngspice decks and their drivers (sizing sweep, balance and energy benches, datasheet figures) |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | nclp.toml, the locked nclp.limits.toml, and pending |
 | tests/ | pytest tests, tests/cases/ (inputs written here), tests/faults/ (deliberate test bugs) |
 | doc/ | datasheet.rst, design_review.rst |
