@@ -376,7 +376,9 @@ three kit cells in every flip, lvs (Magic and netgen), pex, lef and original.
 The model checks are logic, liberty and arcs at both corners, and rebuilt
 pairs the committed LEF, Liberty and Verilog with the ones just built. The
 design-time LVS of ``make`` runs the kit's KLayout deck (run_lvs.py) against
-the xschem netlist. The routed check waits for nclp_demo and is listed in
+the xschem netlist. Two planted faults are caught: a committed LEF moved by one
+grid step fails rebuilt, and the first cell_fall table of the typical Liberty
+halved fails arcs. The routed check waits for nclp_demo and is listed in
 signoff/pending.
 
 5. Characterisation

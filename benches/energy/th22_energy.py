@@ -5,11 +5,12 @@
 
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from tokring import measures
 
 ROOT    = Path(__file__).resolve().parents[2]
 CELL    = "nclp_th22_1"
@@ -64,25 +65,7 @@ def run_deck(folder):
 
 
 def parse_measures(text, source, names):
-    """Values of the named .meas lines in an ngspice log."""
-    values = {}
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S*)", line)
-        if not match or match.group(1).lower() not in names:
-            continue
-        name = match.group(1).lower()
-        if name in values:
-            raise EnergyError(f"{source}:{line_number}: measurement {name} printed twice")
-        try:
-            values[name] = float(match.group(2))
-        except ValueError:
-            raise EnergyError(f"{source}:{line_number}: measurement {name} is garbled: "
-                              f"{line.strip()!r}") from None
-
-    for name in names:
-        if name not in values:
-            raise EnergyError(f"{source}: measurement {name} is missing")
-    return values
+    return measures.parse_measures(text, source, names, EnergyError)
 
 
 def deck_energies(text, source):

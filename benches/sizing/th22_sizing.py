@@ -12,6 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from tokring import measures
+
 ROOT     = Path(__file__).resolve().parents[2]
 CELL     = "nclp_th22_1"
 DECK     = ROOT / "benches" / "balance" / "th22_balance.spice"
@@ -117,25 +119,7 @@ def drawn_widths(text, source):
 # ------------------------------------------------------------------
 
 def parse_measures(text, source, names):
-    """Values of the named .meas lines in an ngspice log."""
-    values = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S*)", line)
-        if not match or match.group(1).lower() not in names:
-            continue
-        name = match.group(1).lower()
-        if name in values:
-            raise SizingError(f"{source}:{number}: measurement {name} printed twice")
-        try:
-            values[name] = float(match.group(2))
-        except ValueError:
-            raise SizingError(f"{source}:{number}: measurement {name} is garbled: "
-                              f"{line.strip()!r}") from None
-
-    for name in names:
-        if name not in values:
-            raise SizingError(f"{source}: measurement {name} is missing")
-    return values
+    return measures.parse_measures(text, source, names, SizingError)
 
 
 def edge_delays(values, source):
