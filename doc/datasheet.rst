@@ -319,19 +319,19 @@ C·VDD\ :sup:`2` included.
      - 205.5 ps
    * - Output slew, DATA
      - 52.0 ps
-     - 84.8 ps
+     - 84.7 ps
    * - Output slew, spacer
      - 62.6 ps
      - 98.2 ps
    * - Input capacitance, A and B
-     - 4.383 fF and 3.479 fF
-     - 4.277 fF and 3.379 fF
+     - 4.374 fF and 3.463 fF
+     - 4.265 fF and 3.359 fF
    * - Internal energy of a cycle
-     - 17.77 fJ
-     - 14.33 fJ
+     - 17.73 fJ
+     - 14.30 fJ
    * - Energy of a cycle at 10 fF
-     - 32.17 fJ
-     - 26.00 fJ
+     - 32.13 fJ
+     - 25.96 fJ
    * - Leakage, mean of the six stable states
      - 95.7 pW (52.1 to 116.3 pW)
      - 547.8 pW (361.0 to 696.2 pW)
@@ -434,8 +434,8 @@ inputs, with the output at the opposite rail, in which that edge moves the
 output. Both edges of an input are taken from one transient: the other inputs
 move into the DATA arc's side state, the input falls, the other inputs move
 into the spacer arc's side state, and the input rises. Side inputs move with
-50 ps edges, and every edge is given 1 ns plus 30 ps per femtofarad of the
-row's largest load to settle. Where an arc has several side states, each is run
+50 ps edges, and every edge is given 1 ns plus 30 ps per femtofarad of load
+to settle. Where an arc has several side states, each is run
 at the two extreme grid points (18.6 ps with 1 fF, and 2507.4 ps with 300 fF).
 Each state's delays are scaled by the greatest at that point, and the state
 with the largest sum is then run over the whole grid and written. Each arc of
@@ -476,7 +476,7 @@ until every point of that corner has passed, and the Liberty and Verilog
 writers read only those files. Each run lists its processes with their wall
 and user times in build/char/CELL/CORNER.runs.txt. One process of seven
 transients (nclp_th22_1, A, 18.6 ps, typ_1p20V_25C), run alone on this
-machine, took 2.20 s of wall time, 2.15 s of user time and 0.05 s of system
+machine, took 1.35 s of wall time, 1.29 s of user time and 0.06 s of system
 time, so it ran on one core.
 
 5.2 Views
@@ -510,15 +510,15 @@ listed below.
      - Second figure
      - Bound
    * - Energy of Y falling from A, 96.6 ps, 23.4 fF, typ_1p20V_25C
-     - 11.41 fJ
+     - 11.40 fJ
      - 11.40 fJ, benches/energy/th22_energy.spice
      - 10%
    * - Energy of Y rising from A, same point
-     - 6.27 fJ
+     - 6.26 fJ
      - 6.30 fJ, same deck
      - 10%
    * - Input capacitance of A, typ_1p20V_25C
-     - 4.383 fF
+     - 4.374 fF
      - 4.022 fF, hand calculation (tokring/handcap.py)
      - 30%
 

@@ -157,9 +157,9 @@ def plan(cell, arcs_and_states, slew_ns, load_pf):
     return Stimulus(start, events, now)
 
 
-def sources(cell, stimulus, vdd):
-    """PWL points of each input source."""
-    lines = []
+def pwl_points(cell, stimulus, vdd):
+    """{input: PWL points as 'time value' text}."""
+    found = {}
     for at, name in enumerate(cell.inputs):
         level = stimulus.start[at]
         points = [(0.0, level * vdd)]
@@ -167,9 +167,8 @@ def sources(cell, stimulus, vdd):
             half = ramp_ns(event.slew_ns) / 2
             points += [(event.time_ns - half, level * vdd), (event.time_ns + half, event.level * vdd)]
             level = event.level
-        text = " ".join(f"{moment:.6f}n {volts:.6g}" for moment, volts in points)
-        lines.append(f"v{name.lower()} {name.lower()} 0 pwl({text})")
-    return lines
+        found[name] = " ".join(f"{moment:.6f}n {volts:.6g}" for moment, volts in points)
+    return found
 
 
 # ------------------------------------------------------------------
@@ -184,16 +183,21 @@ def header(title, corner, netlist):
             f".option {OPTIONS}"]
 
 
-def transient_deck(cell, corner, netlist, stimulus, loads_pf, stem):
+def transient_deck(cell, corner, netlist, stimuli, loads_pf, stem):
+    """One transient for each load, each with its own stimulus, in one ngspice session."""
     ports = " ".join(name.lower() for name in [*cell.inputs, *(output.name for output in cell.outputs)])
+    first = pwl_points(cell, stimuli[0], corner.vdd)
     lines = header(f"{cell.name} at {corner.name}", corner, netlist)
-    lines += [f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0", *sources(cell, stimulus, corner.vdd)]
+    lines += [f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+    lines += [f"v{name.lower()} {name.lower()} 0 pwl({points})" for name, points in first.items()]
     lines += [f"cload_{output.name.lower()} {output.name.lower()} 0 {loads_pf[0]:g}p" for output in cell.outputs]
     lines += [f"xdut {ports} vdd vss {cell.name}"]
     probes = [f"v({name.lower()})" for name in cell.inputs] + [f"v({output.name.lower()})" for output in cell.outputs]
     probes += [f"i(v{name.lower()})" for name in cell.inputs] + ["i(vvdd)"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for at, load in enumerate(loads_pf):
+    for at, (stimulus, load) in enumerate(zip(stimuli, loads_pf)):
+        lines += [f"alter @v{name.lower()}[pwl] = [ {points.replace('n ', 'e-9 ')} ]"
+                  for name, points in pwl_points(cell, stimulus, corner.vdd).items()]
         lines += [f"alter cload_{output.name.lower()} = {load:g}p" for output in cell.outputs]
         lines += ["delete all", f"stop after {MOST_STEPS}",
                   f"tran 1p {stimulus.end_ns:.6f}n 0 {MAX_STEP_NS:g}n",
@@ -360,11 +364,11 @@ class Job:
     def run(self):
         for load in self.loads:
             check_point(self.slew_ns, load)
-        stimulus = plan(self.cell, self.pairs, self.slew_ns, max(self.loads))
-        deck, probes = transient_deck(self.cell, self.corner, self.netlist, stimulus, self.loads, "point")
+        stimuli = [plan(self.cell, self.pairs, self.slew_ns, load) for load in self.loads]
+        deck, probes = transient_deck(self.cell, self.corner, self.netlist, stimuli, self.loads, "point")
         log, timing = ngspice(self.folder, "tran.spice", deck)
         results = []
-        for at, load in enumerate(self.loads):
+        for at, (stimulus, load) in enumerate(zip(stimuli, self.loads)):
             where = f"{self.cell.name} at {self.corner.name}, slew {self.slew_ns:g} ns, load {load:g} pF"
             times, waves = read_waves(self.folder / f"point.{at}.txt", probes, stimulus.end_ns)
             results.append(measure(self.cell, self.corner, stimulus, load, times, waves, where))
