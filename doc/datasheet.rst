@@ -533,7 +533,7 @@ extracted wiring on A. It leaves out the bias dependence of the gate charge.
 ==========
 
 CI must finish within 60 minutes on two cores. The times of this step's CI
-are given below, from a run on a clean clone restricted to two cores with
+are given below, from a clean clone restricted to two cores with
 ``taskset -c 0,1``. Each step was timed on its own in that clone, and the
 whole of ``.ci/run`` was timed in a second clean clone.
 
@@ -542,13 +542,26 @@ whole of ``.ci/run`` was timed in a second clean clone.
 
    * - Step
      - Wall time
-   * - Set-up (virtual environment, klayout and pytest from PyPI)
-     - 12 s
+   * - Set-up (virtual environment, klayout, numpy and pytest from PyPI)
+     - 14 s
    * - Netlist, layout, design-time LVS, LEF and extraction of nclp_th22_1
-     - 10 s
-   * - pytest (160 tests)
-     - 2.5 s
+     - 6 s
+   * - Characterisation of nclp_th22_1 at two corners
+     - 24 s
+   * - Liberty and Verilog writers
+     - 0.5 s
+   * - pytest (412 tests)
+     - 12 s
    * - ``signoff run signoff/nclp.toml``
-     - 32 s
+     - 39 s
    * - ``.ci/run`` as a whole
-     - 61 s
+     - CI_TWO_CORES
+
+A characterisation point is one grid point of one transient, which carries the
+DATA and the spacer arc of one input. In that run a point cost 0.23 core-s at
+typ_1p20V_25C and 0.22 core-s at slow_1p08V_125C (22.7 and 22.0 core-s for
+98 points each, with the leakage run). Once its side states are chosen, each
+pair of an input and an output it moves takes one such series of 49 points a
+corner. The seven leaves of the plan have about 30 such pairs, so at this cost
+the library would take about 12 core-minutes, within the 16 of the plan, plus
+two points for each further side state in the search.

@@ -264,7 +264,24 @@ def test_transient_past_its_step_count_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "MOST_STEPS", 40)
     cell = th22()
     job = characterise.Job(cell, TYPICAL, NETLIST, tmp_path, th22_pairs(cell), 0.0966, [0.01], "bounded")
-    with pytest.raises(CharacterisationError, match="within its bound of 40 steps"):
+    with pytest.raises(CharacterisationError, match="load 0.01 pF, A_fall-Y_fall and A_rise-Y_rise: .*within its bound of 40 steps"):
+        job.run()
+
+
+def test_missing_point_names_cell_corner_arc_and_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "ngspice", lambda folder, name, deck: ("", {"wall_s": 0, "user_s": 0, "system_s": 0}))
+    cell = th22()
+    job = characterise.Job(cell, TYPICAL, NETLIST, tmp_path, th22_pairs(cell), 0.0966, [0.0234], "missing")
+    with pytest.raises(CharacterisationError, match=r"nclp_th22_1 at typ_1p20V_25C, slew 0.0966 ns, load 0.0234 pF, "
+                                                    r"A_fall-Y_fall and A_rise-Y_rise: .*point.0.txt: ngspice wrote no waveform"):
+        job.run()
+
+
+def test_failed_ngspice_names_cell_corner_and_arcs(tmp_path):
+    cell = th22()
+    job = characterise.Job(cell, TYPICAL, tmp_path / "absent.spice", tmp_path, th22_pairs(cell), 0.0966, [0.0234], "failed")
+    with pytest.raises(CharacterisationError, match=r"nclp_th22_1 at typ_1p20V_25C, slew 0.0966 ns, A_fall-Y_fall and "
+                                                    r"A_rise-Y_rise: ngspice failed in .*tran.log"):
         job.run()
 
 

@@ -366,11 +366,18 @@ class Job:
             check_point(self.slew_ns, load)
         stimuli = [plan(self.cell, self.pairs, self.slew_ns, load) for load in self.loads]
         deck, probes = transient_deck(self.cell, self.corner, self.netlist, stimuli, self.loads, "point")
-        log, timing = ngspice(self.folder, "tran.spice", deck)
+        arcs = " and ".join(arc.name for arc, _ in self.pairs)
+        try:
+            log, timing = ngspice(self.folder, "tran.spice", deck)
+        except CharacterisationError as error:
+            raise CharacterisationError(f"{self.cell.name} at {self.corner.name}, slew {self.slew_ns:g} ns, {arcs}: {error}") from None
         results = []
         for at, (stimulus, load) in enumerate(zip(stimuli, self.loads)):
             where = f"{self.cell.name} at {self.corner.name}, slew {self.slew_ns:g} ns, load {load:g} pF"
-            times, waves = read_waves(self.folder / f"point.{at}.txt", probes, stimulus.end_ns)
+            try:
+                times, waves = read_waves(self.folder / f"point.{at}.txt", probes, stimulus.end_ns)
+            except CharacterisationError as error:
+                raise CharacterisationError(f"{where}, {arcs}: {error}") from None
             results.append(measure(self.cell, self.corner, stimulus, load, times, waves, where))
         return results, timing | {"points": len(self.loads), "job": self.tag}
 
