@@ -555,7 +555,7 @@ whole of ``.ci/run`` was timed in a second clean clone.
    * - ``signoff run signoff/nclp.toml``
      - 39 s
    * - ``.ci/run`` as a whole
-     - CI_TWO_CORES
+     - 97 s
 
 A characterisation point is one grid point of one transient, which carries the
 DATA and the spacer arc of one input. In that run a point cost 0.23 core-s at
