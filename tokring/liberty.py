@@ -115,16 +115,20 @@ def arc_name(key):
     return f"{name}_{input_edge}-{output}_{output_edge}"
 
 
+def text_of(path, what):
+    try:
+        with open(path, encoding="utf-8") as stream:
+            return stream.read()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: no such {what}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: cannot read ({getattr(error, 'strerror', None) or error})") from None
+
+
 def load(path, table=function.TABLE):
     """One cell at one corner, checked against the function table."""
     path = str(path)
-    try:
-        with open(path, encoding="utf-8") as stream:
-            text = stream.read()
-    except FileNotFoundError:
-        raise LibertyError(f"{path}: no such characterisation file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LibertyError(f"{path}: cannot read ({getattr(error, 'strerror', None) or error})") from None
+    text = text_of(path, "characterisation file")
     try:
         data = json.loads(text)
     except json.JSONDecodeError as error:
@@ -856,13 +860,7 @@ class Reader:
 def read(path):
     """Library, cells, pins and tables of a Liberty file as the writer writes it."""
     path = str(path)
-    try:
-        with open(path, encoding="utf-8") as stream:
-            text = stream.read()
-    except FileNotFoundError:
-        raise LibertyError(f"{path}: no such Liberty file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LibertyError(f"{path}: cannot read ({getattr(error, 'strerror', None) or error})") from None
+    text = text_of(path, "Liberty file")
     top = Parser(text, path).library()
     return Reader(path).library(top)
 
