@@ -120,7 +120,7 @@ characterise: $(CHARACTERISED)
 # One run gives every corner of a cell, with its ngspice jobs spread over the
 # cores that the process may use.
 $(foreach corner,$(CORNERS),build/char/%/$(corner).json): build/extracted/%.spice $(FUNCTIONS) $(LIMITS) \
-        tokring/characterise.py tokring/files.py tokring/function.py | setup
+        tokring/characterise.py tokring/files.py tokring/function.py tokring/spice.py | setup
 	$(PY) -m tokring.characterise $* --netlist build/extracted/$*.spice --limits $(LIMITS) --out build/char/$*
 
 liberty: $(LIBERTY)

@@ -515,7 +515,7 @@ def test_cell_given_twice(tmp_path):
 
 def test_missing_gds(tmp_path):
     paths, _ = place(tmp_path, [th22()])
-    message = refused(tmp_path, [], "no such layout", paths=paths, gds=str(tmp_path / "none" / "{cell}.gds"))
+    message = refused(tmp_path, [], "no such file", paths=paths, gds=str(tmp_path / "none" / "{cell}.gds"))
     assert str(tmp_path / "none" / "nclp_th22_1.gds") in message
 
 
@@ -529,7 +529,7 @@ def test_missing_boundary(tmp_path):
 def test_two_boundaries(tmp_path):
     (tmp_path / "gds").mkdir()
     draw(tmp_path / "gds" / "nclp_th22_1.gds", "nclp_th22_1", 2.88, second=True)
-    refused(tmp_path, [th22()], "prBoundary is 2 separate shapes")
+    refused(tmp_path, [th22()], "prBoundary is not one rectangle")
 
 
 def test_gds_without_the_cell(tmp_path):
@@ -541,7 +541,7 @@ def test_gds_without_the_cell(tmp_path):
 def test_garbled_gds(tmp_path):
     (tmp_path / "gds").mkdir()
     (tmp_path / "gds" / "nclp_th22_1.gds").write_bytes(random.Random(7).randbytes(4096))
-    refused(tmp_path, [th22()], "unreadable GDS")
+    refused(tmp_path, [th22()], "not a GDS file")
 
 
 def test_pattern_without_cell(tmp_path):

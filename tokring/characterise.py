@@ -9,7 +9,6 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -17,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tokring import files, function
+from tokring import files, function, spice
 
 # ------------------------------------------------------------------
 # Grid, thresholds and run limits
@@ -229,21 +228,13 @@ def leakage_deck(cell, corner, netlist, states):
 def ngspice(folder, deck_name, deck):
     """Run one ngspice process with one thread; return its log and its wall and user time."""
     folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / deck_name).write_text(deck)
     log = folder / (Path(deck_name).stem + ".log")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    started = time.monotonic()
-    with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT, env=environment)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    wall = time.monotonic() - started
+    status, wall, usage = spice.run(folder, deck_name, log)
     text = log.read_text(errors="replace")
-    if process.returncode != 0 or re.search(r"^\s*Error|fatal", text, re.M | re.I):
+    if status != 0 or re.search(r"^\s*Error|fatal", text, re.M | re.I):
         lines = [line for line in text.splitlines() if re.search("error|fatal", line, re.I)]
-        raise CharacterisationError(f"ngspice failed in {log}: {(lines or ['exit status ' + str(process.returncode)])[0].strip()}")
+        raise CharacterisationError(f"ngspice failed in {log}: {(lines or ['exit status ' + str(status)])[0].strip()}")
     return text, {"wall_s": wall, "user_s": usage.ru_utime, "system_s": usage.ru_stime}
 
 

@@ -11,9 +11,7 @@ import sys
 from dataclasses import dataclass, field
 from decimal import Decimal
 
-import klayout.db as db
-
-from tokring import files, function
+from tokring import files, function, lef
 from tokring.layout import LAYERS
 
 
@@ -216,27 +214,14 @@ def load(path, table=function.TABLE):
 # ------------------------------------------------------------------
 
 def boundary_area(gds, name):
-    """Area of the prBoundary of the cell, in square microns."""
-    where = f"{gds}: cell {name}"
-    if not os.path.isfile(gds):
-        raise LibertyError(f"{where}: no such layout")
-    layout = db.Layout()
+    """Area of the prBoundary of the cell, in square microns, as the LEF writer reads it."""
     try:
-        layout.read(gds)
-    except Exception as error:
-        reason = str(error).split(" in Layout.read")[0]
-        raise LibertyError(f"{where}: unreadable GDS ({reason})") from None
-    if not layout.has_cell(name):
-        raise LibertyError(f"{where}: no cell of that name")
-
-    boundary = db.Region()
-    boundary.insert(layout.cell(name).shapes(layout.layer(*LAYERS["prBoundary"])))
-    boundary.merge()
-    if boundary.is_empty():
-        raise LibertyError(f"{where}: no prBoundary (189/4)")
-    if boundary.count() != 1:
-        raise LibertyError(f"{where}: prBoundary is {boundary.count()} separate shapes, expected one")
-    return float(Decimal(boundary.area()) * Decimal(repr(layout.dbu)) ** 2)
+        layout, cell = lef.read_cell(gds, name)
+        layers = {key: layout.layer(*pair) for key, pair in LAYERS.items()}
+        width, height = lef.outline(cell, layers, layout.dbu, f"{gds}: cell {name}")
+    except lef.LefError as error:
+        raise LibertyError(str(error)) from None
+    return float(Decimal(width * height) * Decimal(repr(layout.dbu)) ** 2)
 
 
 # ------------------------------------------------------------------

@@ -6,11 +6,10 @@
 import math
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from tokring import measures
+from tokring import spice
 
 ROOT    = Path(__file__).resolve().parents[2]
 CELL    = "nclp_th22_1"
@@ -50,22 +49,17 @@ def run_deck(folder):
 
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit",
-                folder / ".spiceinit")
 
     # The deck includes the netlist relative to its own folder, so it is run in place.
     log = folder / "ngspice.log"
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, env=environment,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise EnergyError(f"ngspice exited with {result.returncode}, see {log}")
+    status, _, _ = spice.run(folder, DECK, log)
+    if status != 0:
+        raise EnergyError(f"ngspice exited with {status}, see {log}")
     return log.read_text(), log
 
 
 def parse_measures(text, source, names):
-    return measures.parse_measures(text, source, names, EnergyError)
+    return spice.parse_measures(text, source, names, EnergyError)
 
 
 def deck_energies(text, source):

@@ -8,11 +8,10 @@ import concurrent.futures
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from tokring import measures
+from tokring import spice
 
 ROOT     = Path(__file__).resolve().parents[2]
 CELL     = "nclp_th22_1"
@@ -119,7 +118,7 @@ def drawn_widths(text, source):
 # ------------------------------------------------------------------
 
 def parse_measures(text, source, names):
-    return measures.parse_measures(text, source, names, SizingError)
+    return spice.parse_measures(text, source, names, SizingError)
 
 
 def edge_delays(values, source):
@@ -238,8 +237,6 @@ def run_deck(folder, netlist_text, label, step=None):
     """
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit",
-                folder / ".spiceinit")
     (folder / f"{CELL}.spice").write_text(netlist_text)
 
     # The balance deck leaves models, cells and supply to signoff, so they are
@@ -256,12 +253,9 @@ def run_deck(folder, netlist_text, label, step=None):
     (folder / DECK.name).write_text(deck)
 
     log = folder / "ngspice.log"
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, env=environment,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SizingError(f"{label}: ngspice exited with {result.returncode}, see {log}")
+    status, _, _ = spice.run(folder, DECK.name, log)
+    if status != 0:
+        raise SizingError(f"{label}: ngspice exited with {status}, see {log}")
     return log.read_text(), log
 
 

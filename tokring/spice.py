@@ -1,8 +1,26 @@
 # ------------------------------------------------------------------
-# measures.py    Values that an ngspice deck prints with .meas
+# spice.py    ngspice runs with the kit's set-up, and their .meas values
 # ------------------------------------------------------------------
 
+import os
 import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+
+def run(folder, deck, log):
+    """Run ngspice on deck in folder with one thread; return its exit status, wall seconds and usage."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", Path(folder) / ".spiceinit")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    started = time.monotonic()
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), time.monotonic() - started, usage
 
 
 def parse_measures(text, source, names, error=ValueError):
