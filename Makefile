@@ -31,7 +31,13 @@ LIBERTY    := $(CORNERS:%=build/lib/tokring_nclp_%.lib)
 MODELS     := $(CELLS:%=build/verilog/%.v)
 TOKRING    := $(wildcard tokring/*.py)
 
-.PHONY: all setup netlist gds lvs lef views extract characterise liberty verilog figures sizing test clean
+BLOCK_SOURCES := $(addprefix block/nclp_demo/,config.mk nclp_demo.v nclp_demo.sdc pdn.tcl)
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/nclp_demo/base
+BLOCK_REPORTS := build/block/reports/ihp-sg13g2/nclp_demo/base
+BLOCK_FINAL   := $(BLOCK_RESULTS)/6_final.gds
+
+.PHONY: all setup netlist gds lvs lef views extract characterise liberty verilog figures sizing \
+        block picture test clean
 .DELETE_ON_ERROR:
 
 all: setup netlist gds lvs lef extract liberty verilog
@@ -139,10 +145,44 @@ figures: views
 	$(PY) benches/figures/th22_figures.py benches/figures/th22_figures.txt
 
 # ------------------------------------------------------------------
+# Demonstration block
+# ------------------------------------------------------------------
+
+block: build/block/summary.txt build/demo/nclp_demo.txt
+
+# The flow runs as a make of its own, on every core, with all that it writes
+# under build/block. It reads the committed LEF and typical Liberty.
+$(BLOCK_FINAL): $(BLOCK_SOURCES) $(CELLS:%=lef/%.lef) lib/tokring_nclp_$(TYPICAL).lib $(LAYOUTS)
+	@test -d "$(FLOW_HOME)/platforms/ihp-sg13g2" \
+	    || { echo "FLOW_HOME must point at OpenROAD-flow-scripts' flow folder" >&2; exit 1; }
+	rm -rf build/block && mkdir -p build/block
+	started=$$(date +%s); \
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/nclp_demo/config.mk WORK_HOME=$(CURDIR)/build/block \
+	    TOKRING_ROOT=$(CURDIR) NUM_CORES=$$(nproc) > build/block/flow.log 2>&1 \
+	    || { tail -n 30 build/block/flow.log; echo "the flow failed, see build/block/flow.log" >&2; exit 1; }; \
+	echo "$$(( $$(date +%s) - started )) s on $$(nproc) cores" > build/block/flow.time
+	test -s $@ && test -s $(BLOCK_RESULTS)/6_final.odb && test -s $(BLOCK_RESULTS)/6_final.v
+
+build/block/summary.txt: $(BLOCK_FINAL) block/nclp_demo/summary.tcl tokring/blockreport.py tokring/files.py | setup
+	RESULTS=$(BLOCK_RESULTS) SUMMARY=build/block/summary.raw \
+	    openroad -exit -no_init block/nclp_demo/summary.tcl > build/block/summary.log 2>&1 \
+	    || { tail -n 20 build/block/summary.log; exit 1; }
+	$(PY) -m tokring.blockreport build/block/summary.raw $(BLOCK_REPORTS)/6_finish.rpt $@
+
+build/demo/nclp_demo.txt: $(BLOCK_FINAL) block/nclp_demo/nclp_demo_tb.v $(MODELS:build/%=%) \
+        tokring/handshake.py tokring/files.py | setup
+	$(PY) -m tokring.handshake --netlist $(BLOCK_RESULTS)/6_final.v \
+	    --testbench block/nclp_demo/nclp_demo_tb.v --models $(MODELS:build/%=%) --out $@
+
+picture: $(BLOCK_FINAL) block/nclp_demo/picture.py
+	$(PY) block/nclp_demo/picture.py $(BLOCK_FINAL) doc/nclp_demo.png
+
+# ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
 
-test: all
+test: all block
 	$(PY) -m pytest -q tests
 	signoff run signoff/nclp.toml
 

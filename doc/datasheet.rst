@@ -378,8 +378,8 @@ pairs the committed LEF, Liberty and Verilog with the ones just built. The
 design-time LVS of ``make`` runs the kit's KLayout deck (run_lvs.py) against
 the xschem netlist. Two planted faults are caught: a committed LEF moved by one
 grid step fails rebuilt, and the first cell_fall table of the typical Liberty
-halved fails arcs. The routed check waits for nclp_demo and is listed in
-signoff/pending.
+halved fails arcs. The routed check passes on nclp_demo (Section 6), which
+places all eight instances of the cell beside kit gates.
 
 5. Characterisation
 ===================
@@ -529,7 +529,177 @@ the four devices whose gate is A, the channel, overlap and fringe capacitance
 from the kit's PSP parameters and effective lengths, plus 1.674 fF of
 extracted wiring on A. It leaves out the bias dependence of the gate charge.
 
-6. Budgets
+6. nclp_demo
+===========
+
+6.1 Design
+----------
+
+nclp_demo places and routes every leaf drawn so far in a block of
+sg13g2_stdcell gates, so that the leaves are shown to work with OpenROAD,
+the kit's DRC deck and LVS in a real layout. In this first form the self-timed
+part is a two-phase Muller pipeline of eight nclp_th22_1 stages. Stage i takes
+the output of stage i-1 on A and the inverted output of stage i+1 on B, so it
+passes a transition forward only when the stage after it has taken the last
+one.
+
+The pipeline is driven by a clocked source and drained by a clocked sink.
+The source toggles its request as soon as the first stage's output, passed
+through a two-flop synchroniser, shows that the last request was taken. The
+sink passes the last stage's output through a second two-flop synchroniser
+and echoes it as the acknowledge, on the cycles that a 7-bit LFSR allows
+(x^7 + x^6 + 1, seeded with 1), so that the pipeline fills and drains. Every
+synchroniser flop is an sg13g2_dfrbpq_1. The handshakes completed by the sink
+and the requests issued by the source are counted at the output ports.
+
+The TH22 has no reset pin, so each acknowledge is inverted by an sg13g2_nor2_1
+in place of an inverter. Its second input is high while the block is in reset,
+which lets every stage fall as soon as the one before it has, starting from
+the source's request, which is held low. The reset input is synchronised by a
+further pair of flops, asserted at once and released on the clock.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - clock of the source and sink, 5 ns
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released on the clock
+   * - count[15:0]
+     - output
+     - handshakes completed at the sink, modulo 2^16
+   * - issued[15:0]
+     - output
+     - requests issued by the source, modulo 2^16
+
+6.2 Constraints
+---------------
+
+The clocked part is timed at the typical corner to a 5 ns clock with 0.1 ns of
+uncertainty. Inputs and outputs are given 20% of the period, and the reset
+input is a false path because it is synchronised. The pipeline has no clock,
+and each pair of neighbouring stages forms a loop through a TH22 and a NOR2.
+The SDC disables the B-to-Y arc of every TH22 and declares the paths into the
+first flop of each synchroniser false, so no timed path runs through the
+pipeline.
+
+OpenSTA 3.1.0 levelizes the timing graph without the SDC and cuts each loop
+itself, where its depth-first search closes it. In the routed netlist all 14
+cuts fall on the disabled B-to-Y arcs. An earlier netlist of this block had
+them on the A-to-Y arcs of stages 1 to 7 instead, so the summary step fails
+the build when a cut lands on an arc that the SDC leaves enabled.
+
+6.3 Floorplan and power grid
+----------------------------
+
+The die is 140.16 um by 141.12 um. The core is 100.80 um by 102.06 um, which
+is 210 sites in each of 27 rows, with 19.68 um left and right of it, 18.90 um
+below and 20.16 um above, where the power ring lies. The power grid, drawn by the block's
+own PDN script, is given below. Fill cells are sg13g2_fill_1 and
+sg13g2_fill_2 only, because the decap cells break rule M1.b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Shapes
+     - Width
+     - Pitch of each net
+   * - Metal1
+     - followpins on the row rails
+     - 0.44 um
+     - 7.56 um
+   * - Metal5
+     - horizontal straps, midway between two followpins
+     - 2.2 um
+     - 22.68 um
+   * - TopMetal1
+     - vertical stripes, and the ring's vertical sides
+     - 2.2 um (ring 5 um)
+     - 37.8 um
+   * - TopMetal2
+     - horizontal stripes, and the ring's horizontal sides
+     - 2.2 um (ring 5 um)
+     - 37.8 um
+
+The Metal5 straps connect to TopMetal1 only. They are there for the hard macro
+of a later step, whose supply pins are vertical Metal4 stripes, and they are a
+grid of their own because pdngen repairs the followpins against the next layer
+of their grid, which it can't do with a parallel layer. pdngen trims each strap
+to its outermost TopMetal1 via.
+
+6.4 Results
+-----------
+
+The table below gives the cells of the routed block, from the summary of the
+run that produced the picture below (``make block`` at this step, OpenROAD
+26Q2, OR_SEED 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Cells
+   * - nclp_th22_1
+     - 8
+   * - Flip-flops (sg13g2_dfrbpq_1)
+     - 47
+   * - Clock buffers
+     - 9
+   * - Other buffers and inverters
+     - 47
+   * - Logic gates
+     - 90
+   * - Tie cells
+     - 1
+   * - Fill cells
+     - 1784
+
+The placed cells cover 3948 um2, 38.4% of the core. At the typical corner and
+a 5 ns period the worst setup slack is 3.306 ns and the worst hold slack
+0.096 ns, with no slew or capacitance violation, and the global router's
+antenna check finds no violation. ``signoff run`` passes its
+routed check on the final GDS: every row cell is used as now drawn, the kit's
+KLayout DRC deck finds nothing, and LVS matches every device.
+
+.. image:: nclp_demo.png
+   :width: 60%
+
+The picture is drawn by KLayout in batch (``make picture``) from the final GDS,
+with the platform's layer properties.
+
+6.5 Functional run
+------------------
+
+The netlist that the flow writes after routing is simulated by Icarus Verilog
+with the kit's cell models, the project's Verilog model of nclp_th22_1 and its
+specify delays. The kit's models put ``ifnone`` before edge-sensitive paths,
+which the language forbids and Icarus refuses, so a copy under build/ drops
+those lines. Every path delay of the kit's models is zero, so only the TH22
+gates delay a signal.
+
+The testbench holds reset for 4 cycles, runs 270,000 cycles of 5 ns, and prints
+the cycle and both counters whenever either moves. A Python model of the source,
+the sink, their synchronisers and the pipeline, with the pipeline settled
+between clock edges, predicts the same list. The two must agree at every cycle,
+and the final count within a band of 0. In the run of this step both gave
+97,801 moves and a final count of 2,495, after the counter had wrapped once.
+
+Its tests run the same comparison for 300 cycles on copies of the routed
+netlist with one fault each. A stage whose acknowledge is tied low stalls the
+counter at 0, and every other copy parts from the model within those cycles:
+a bypassed stage, a one-flop synchroniser on either side, a sink that reads
+the fourth stage, count[0] or count[3] stuck at 0, and a TH22 model replaced by
+a buffer.
+
+7. Budgets
 ==========
 
 CI must finish within 60 minutes on two cores. The times of this step's CI

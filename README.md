@@ -19,9 +19,11 @@ the project's answers is in doc/design_review.rst.
 
 The first cell, nclp_th22_1 (the C-element), is drawn, matched, extracted and
 characterised at typ_1p20V_25C and slow_1p08V_125C, with its LEF, Liberty and
-Verilog views. The other leaves, the adder macro nclp_add4, the block
-nclp_demo and the studies are not built yet. Each of them has a row in
-signoff/pending, which is the one list of what is not met.
+Verilog views. The block nclp_demo, in its first form, places and routes it
+in a Muller pipeline with a clocked source and sink of kit gates. The other
+leaves, the adder macro nclp_add4, the final form of nclp_demo and the studies
+are not built yet. Each of them has a row in signoff/pending, which is the one
+list of what is not met.
 
 ## Commands
 
@@ -30,8 +32,13 @@ Two commands are used:
 | Command | What it does |
 |---|---|
 | `make` | Sets up the Python environment, then builds every cell: schematic netlist, layout, design-time LVS, LEF, extracted netlist and characterisation, and from them the Liberty of each corner and the Verilog models. |
-| `make test` | Runs the project's tests, then `signoff run signoff/nclp.toml`. |
+| `make test` | Builds nclp_demo (`make block`), runs the project's tests, then `signoff run signoff/nclp.toml`. |
 
+`make block` runs OpenROAD-flow-scripts on nclp_demo with all its output under
+build/block, summarises its floorplan, cells and timing in
+build/block/summary.txt, and compares an Icarus run of the routed netlist with
+a Python model of the handshake (build/demo/nclp_demo.txt). `make picture`
+redraws doc/nclp_demo.png from the block's final GDS.
 `make views` copies the built LEF, Liberty and Verilog files to lef/, lib/ and
 verilog/, where they are committed. `make figures` rewrites the datasheet's
 timing and power figures (benches/figures/th22_figures.txt) from lib/.
@@ -43,8 +50,9 @@ CI runs `.ci/run` on a clean clone.
 
 ## Tools
 
-The kit must be installed under `$PDK_ROOT` (ihp-sg13g2). The tools below must
-be on PATH. No Debian package is installed by CI, because the machine carries
+The kit must be installed under `$PDK_ROOT` (ihp-sg13g2), and
+OpenROAD-flow-scripts under `$FLOW_HOME` (its flow folder, with the ihp-sg13g2
+platform). The tools below must be on PATH. No Debian package is installed by CI, because the machine carries
 them all.
 
 | Tool | Use |
@@ -52,7 +60,8 @@ them all.
 | xschem 3.4 | schematics and their netlists |
 | KLayout 0.30 | layouts (klayout.db) and the kit's design-time LVS deck |
 | ngspice 45 | sizing, characterisation and the energy bench |
-| Icarus Verilog, OpenSTA and Yosys | tests of the Verilog and Liberty writers |
+| Icarus Verilog, OpenSTA and Yosys | tests of the Verilog and Liberty writers, and the functional run of nclp_demo |
+| OpenROAD and OpenROAD-flow-scripts | placement and routing of nclp_demo |
 | Magic and netgen | used by `signoff` for extraction and LVS |
 | `signoff` | the project's sign-off command |
 | python3 (3.11) | a virtual environment in .venv with the packages of requirements.txt |
@@ -72,7 +81,8 @@ from it by more than the arcs check allows.
 |---|---|
 | cells/CELL/ | schematic, symbol and layout script of each leaf |
 | cells/functions.txt | function table of every leaf, read by the characteriser and both writers |
-| tokring/ | Python package: layout helpers, LEF writer, characteriser, Liberty and Verilog writers |
+| block/nclp_demo/ | top Verilog, SDC, flow configuration, PDN script and testbench of nclp_demo |
+| tokring/ | Python package: layout helpers, LEF writer, characteriser, Liberty and Verilog writers, handshake model and block summary |
 | benches/ | ngspice decks and their drivers (sizing sweep, balance and energy benches, datasheet figures) |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | nclp.toml, the locked nclp.limits.toml, and pending |
