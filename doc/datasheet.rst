@@ -638,9 +638,9 @@ to its outermost TopMetal1 via.
 6.4 Results
 -----------
 
-The table below gives the cells of the routed block, from the summary of the
-run that produced the picture below (``make block`` at this step, OpenROAD
-26Q2, OR_SEED 1).
+The table below gives the cells of the routed block, from build/block/summary.txt
+of the ``make block`` run that drew the picture below (OpenROAD 26Q2, OR_SEED
+1). A clean clone in CI gave the same summary.
 
 .. list-table::
    :header-rows: 1
@@ -683,7 +683,8 @@ with the kit's cell models, the project's Verilog model of nclp_th22_1 and its
 specify delays. The kit's models put ``ifnone`` before edge-sensitive paths,
 which the language forbids and Icarus refuses, so a copy under build/ drops
 those lines. Every path delay of the kit's models is zero, so only the TH22
-gates delay a signal.
+gates delay a signal, and a hazard that real gate delays would expose can pass
+unseen. No SDF from the routed block is annotated.
 
 The testbench holds reset for 4 cycles, runs 270,000 cycles of 5 ns, and prints
 the cycle and both counters whenever either moves. A Python model of the source,
@@ -702,10 +703,11 @@ a buffer.
 7. Budgets
 ==========
 
-CI must finish within 60 minutes on two cores. The times of this step's CI
-are given below, from a clean clone restricted to two cores with
-``taskset -c 0,1``. Each step was timed on its own in that clone, and the
-whole of ``.ci/run`` was timed in a second clean clone.
+CI must finish within 60 minutes on two cores. The times below are from clean
+clones restricted to two cores with ``taskset -c 0,1``. The first four rows
+were timed at the step that added the characteriser, and those steps have not
+changed since. The rest were timed at the step that added nclp_demo, each on
+its own in one clone, and the whole of ``.ci/run`` in another.
 
 .. list-table::
    :header-rows: 1
@@ -720,12 +722,22 @@ whole of ``.ci/run`` was timed in a second clean clone.
      - 24 s
    * - Liberty and Verilog writers
      - 0.5 s
-   * - pytest (412 tests)
-     - 12 s
+   * - nclp_demo through OpenROAD-flow-scripts
+     - 226 s
+   * - nclp_demo summary and Icarus run of 270,000 cycles
+     - 16 s
+   * - pytest (501 tests)
+     - 16 s
    * - ``signoff run signoff/nclp.toml``
-     - 39 s
+     - 78 s
    * - ``.ci/run`` as a whole
-     - 97 s
+     - 363 s
+
+Within ``.ci/run`` the flow took 241 s, because it shares the two cores with
+the characterisation. Global routing (70 s, most of it pin access) and detailed
+routing (85 s) take most of the flow. ``make block`` used 365 core-s of user
+time, within the 12 core-minutes of the plan, and the routed check takes 67 s
+of ``signoff run``.
 
 A characterisation point is one grid point of one transient, which carries the
 DATA and the spacer arc of one input. In that run a point cost 0.23 core-s at
