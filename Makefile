@@ -81,7 +81,9 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym | setup
 
 gds: $(LAYOUTS)
 
-build/gds/%.gds: cells/$$*/$$*.py $(TOKRING) | setup
+# The layout scripts import the drawing helpers alone, so a change elsewhere in
+# tokring neither redraws a cell nor reruns the block's flow.
+build/gds/%.gds: cells/$$*/$$*.py tokring/layout.py | setup
 	mkdir -p $(@D)
 	$(PY) cells/$*/$*.py $@
 
@@ -164,7 +166,8 @@ $(BLOCK_FINAL): $(BLOCK_SOURCES) $(CELLS:%=lef/%.lef) lib/tokring_nclp_$(TYPICAL
 	echo "$$(( $$(date +%s) - started )) s on $$(nproc) cores" > build/block/flow.time
 	test -s $@ && test -s $(BLOCK_RESULTS)/6_final.odb && test -s $(BLOCK_RESULTS)/6_final.v
 
-build/block/summary.txt: $(BLOCK_FINAL) block/nclp_demo/summary.tcl tokring/blockreport.py tokring/files.py | setup
+build/block/summary.txt: $(BLOCK_FINAL) block/nclp_demo/summary.tcl tokring/blockreport.py \
+        tokring/handshake.py tokring/files.py | setup
 	RESULTS=$(BLOCK_RESULTS) SUMMARY=build/block/summary.raw \
 	    openroad -exit -no_init block/nclp_demo/summary.tcl > build/block/summary.log 2>&1 \
 	    || { tail -n 20 build/block/summary.log; exit 1; }

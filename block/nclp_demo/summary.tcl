@@ -54,7 +54,7 @@ puts $out "cap_violations [sta::max_capacitance_violation_count]"
 # Loop cuts that OpenSTA made itself
 # OpenSTA levelizes without the SDC and cuts each loop where its search closes
 # it. A cut is sound only on an arc that the SDC disables as well.
-set disabled [with_output_to_variable report { report_disabled_edges }]
+with_output_to_variable report { report_disabled_edges }
 set cuts 0
 foreach line [split $report "\n"] {
     set line [string trim $line]
