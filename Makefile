@@ -37,10 +37,10 @@ BLOCK_REPORTS := build/block/reports/ihp-sg13g2/nclp_demo/base
 BLOCK_FINAL   := $(BLOCK_RESULTS)/6_final.gds
 
 .PHONY: all setup netlist gds lvs lef views extract characterise liberty verilog figures sizing \
-        block picture test clean
+        benches block picture test clean
 .DELETE_ON_ERROR:
 
-all: setup netlist gds lvs lef extract liberty verilog
+all: setup netlist gds lvs lef extract liberty verilog benches
 
 # ------------------------------------------------------------------
 # Set-up
@@ -193,8 +193,13 @@ clean:
 	rm -rf build
 
 # ------------------------------------------------------------------
-# Stack sizing
+# Benches and stack sizing
 # ------------------------------------------------------------------
 
-sizing: build/netlist/nclp_th22_1.spice
-	python3 benches/sizing/th22_sizing.py
+benches: build/benches/balance.spice
+
+build/benches/balance.spice: $(FUNCTIONS) tokring/balance.py tokring/function.py tokring/files.py | setup
+	$(PY) -m tokring.balance $@ $(CELLS)
+
+sizing: $(NETLISTS)
+	$(PY) benches/sizing/sizing.py $(CELLS) --jobs $$(nproc)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_sizing.py    Unit tests of the nclp_th22_1 sizing driver
+# test_sizing.py    Unit tests of the leaf sizing driver
 # ------------------------------------------------------------------
 
 import importlib.util
@@ -7,8 +7,10 @@ from pathlib import Path
 
 import pytest
 
-DRIVER = Path(__file__).resolve().parents[1] / "benches" / "sizing" / "th22_sizing.py"
-spec = importlib.util.spec_from_file_location("th22_sizing", DRIVER)
+from tokring import balance, function
+
+DRIVER = Path(__file__).resolve().parents[1] / "benches" / "sizing" / "sizing.py"
+spec = importlib.util.spec_from_file_location("sizing", DRIVER)
 sizing = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sizing)
 
@@ -22,36 +24,46 @@ MMP2 ps B VDD VDD sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 MMP1 ZN A ps VDD sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 MMN1 ZN A ns VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 MMN2 ns B VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+MMP4 ph A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MMP5 ph B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MMP3 ZN Y ph VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MMN3 ZN Y nh VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MMN4 nh A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MMN5 nh B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MMP6 Y ZN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MMN6 Y ZN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 .ends
 """
 
-LOG = """\
-  Measurements for Transient Analysis
-
-data_b              =  1.379690e-10 targ=  1.167969e-09 trig=  1.030000e-09
-spacer_b            =  1.053819e-10 targ=  2.135382e-09 trig=  2.030000e-09
-data_a              =  1.406638e-10 targ=  3.170664e-09 trig=  3.030000e-09
-spacer_a            =  1.071028e-10 targ=  4.137103e-09 trig=  4.030000e-09
-hold_b_data         =  1.199994e+00
-hold_b_spacer       =  9.167138e-06
-hold_a_data         =  1.200000e+00
-hold_a_spacer       =  -8.784717e-06
-Total analysis time (seconds) = 2.67204
+# TH23: majority set network, reset stack, majority hold1 behind the Y device
+TH23 = """\
+.subckt nclp_th23_1 A B C Y VDD VSS
+MMPS1 ps1 A VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MMPS2 ZN B ps1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MMPS3 ps2 A VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MMPS4 ps2 B VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MMPS5 ZN C ps2 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MMNR1 ZN A ns1 VSS sg13_lv_nmos w=0.54u l=0.13u ng=1 m=1
+MMNR2 ns1 B ns2 VSS sg13_lv_nmos w=0.54u l=0.13u ng=1 m=1
+MMNR3 ns2 C VSS VSS sg13_lv_nmos w=0.54u l=0.13u ng=1 m=1
+MMNHY ZN Y nh VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MMNH1 nh A nh1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MMNH2 nh1 B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MMNH3 nh C nh2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MMNH4 nh2 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MMNH5 nh2 B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MMPHY ZN Y ph VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MMPH1 ph A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MMPH2 ph B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MMPH3 ph C VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MMPI Y ZN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MMNI Y ZN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ends
 """
-
-NAMES = sizing.DELAYS + tuple(sizing.HOLDS)
 
 
 def point(wset, reset, data_ps, spacer_ps):
     return (wset, reset, data_ps * PS, spacer_ps * PS)
-
-
-def measures(**delays_ps):
-    values = {name: level * sizing.VDD for name, level in sizing.HOLDS.items()}
-    values.update({name: value * PS for name, value in delays_ps.items()})
-    return values
 
 
 # ------------------------------------------------------------------
@@ -117,98 +129,78 @@ def test_no_point_within_limit_fails():
 
 
 # ------------------------------------------------------------------
-# Edge delays
+# Networks and netlist copies
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("b_last, a_last", [(140.0, 130.0), (130.0, 140.0)])
-def test_slower_input_order_is_taken(b_last, a_last):
-    values = measures(data_b=b_last, data_a=a_last, spacer_b=a_last - 30, spacer_a=b_last - 30)
-    data, spacer = sizing.edge_delays(values, "run.log")
-    assert data == pytest.approx(140 * PS)
-    assert spacer == pytest.approx(110 * PS)
+def test_th22_networks_found():
+    ports, devices = sizing.subckt(NETLIST, "nclp_th22_1", "cell.spice")
+    assert ports == ["A", "B", "Y", "VDD", "VSS"]
+    assert sizing.networks(ports, devices, ["A", "B"], "cell.spice") == (["MMP1", "MMP2"], ["MMN1", "MMN2"])
 
 
-def test_output_that_did_not_hold_fails():
-    values = measures(data_b=140.0, data_a=130.0, spacer_b=100.0, spacer_a=110.0)
-    values["hold_a_spacer"] = 0.13
-    with pytest.raises(sizing.SizingError, match="run.log: measurement hold_a_spacer"):
-        sizing.edge_delays(values, "run.log")
+def test_th23_networks_leave_the_hold_devices_out():
+    ports, devices = sizing.subckt(TH23, "nclp_th23_1", "cell.spice")
+    sets, resets = sizing.networks(ports, devices, ["A", "B", "C"], "cell.spice")
+    assert sets == [f"MMPS{index}" for index in range(1, 6)]
+    assert resets == ["MMNR1", "MMNR2", "MMNR3"]
 
-
-def test_negative_delay_fails():
-    values = measures(data_b=-1.0, data_a=130.0, spacer_b=100.0, spacer_a=110.0)
-    with pytest.raises(sizing.SizingError, match="run.log: measurement data_b"):
-        sizing.edge_delays(values, "run.log")
-
-
-# ------------------------------------------------------------------
-# Log parser
-# ------------------------------------------------------------------
-
-def test_measurements_are_read():
-    values = sizing.parse_measures(LOG, "run.log", NAMES)
-    assert values["data_a"] == pytest.approx(1.406638e-10)
-    assert values["hold_a_spacer"] == pytest.approx(-8.784717e-06)
-
-
-def test_missing_measurement_names_file():
-    text = LOG.replace("spacer_a ", "spacer_x ")
-    with pytest.raises(sizing.SizingError, match="run.log: measurement spacer_a is missing"):
-        sizing.parse_measures(text, "run.log", NAMES)
-
-
-def test_garbled_measurement_names_file_and_line():
-    text = LOG.replace("1.053819e-10", "failed")
-    with pytest.raises(sizing.SizingError, match="run.log:4: measurement spacer_b is garbled"):
-        sizing.parse_measures(text, "run.log", NAMES)
-
-
-def test_repeated_measurement_fails():
-    text = LOG + "data_b              =  1.379690e-10\n"
-    with pytest.raises(sizing.SizingError, match="run.log:12: measurement data_b printed twice"):
-        sizing.parse_measures(text, "run.log", NAMES)
-
-
-def test_empty_log_fails():
-    with pytest.raises(sizing.SizingError, match="run.log: measurement data_b is missing"):
-        sizing.parse_measures("", "run.log", NAMES)
-
-
-# ------------------------------------------------------------------
-# Netlist copies
-# ------------------------------------------------------------------
 
 def test_stack_widths_are_set_and_devices_called():
-    text = sizing.sized_netlist(NETLIST, "cell.spice", 0.96, 0.48)
+    text = sizing.sized_netlist(NETLIST, "nclp_th22_1", "cell.spice", ["A", "B"], 0.96, 0.48)
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
     assert "w=0.96u" in lines["XMMP1"] and "w=0.96u" in lines["XMMP2"]
     assert "w=0.48u" in lines["XMMN1"] and "w=0.48u" in lines["XMMN2"]
-    assert "w=0.15u" in lines["XMMP3"] and "w=0.74u" in lines["XMMN6"]
+    assert "w=0.15u" in lines["XMMP3"] and "w=0.15u" in lines["XMMN4"] and "w=0.74u" in lines["XMMN6"]
     assert not any(line.startswith("M") for line in text.splitlines())
 
 
 def test_netlist_as_drawn_keeps_widths():
-    text = sizing.sized_netlist(NETLIST, "cell.spice")
+    text = sizing.sized_netlist(NETLIST, "nclp_th22_1", "cell.spice", ["A", "B"])
     assert "XMMP1 ZN A ps VDD sg13_lv_pmos w=0.72u" in text
-    assert sizing.drawn_widths(NETLIST, "cell.spice") == (0.72, 0.60)
+    assert sizing.drawn_widths(NETLIST, "nclp_th22_1", "cell.spice", ["A", "B"]) == (0.72, 0.60)
+    assert sizing.drawn_widths(TH23, "nclp_th23_1", "cell.spice", ["A", "B", "C"]) == (0.90, 0.54)
 
 
-def test_missing_stack_device_names_file():
-    text = NETLIST.replace("MMN2 ", "MMN7 ")
-    with pytest.raises(sizing.SizingError, match="cell.spice: devices MN2 not found"):
-        sizing.sized_netlist(text, "cell.spice", 0.96, 0.48)
+def test_broken_reset_stack_names_file():
+    text = NETLIST.replace("MMN2 ns B VSS VSS", "MMN2 ns B nx VSS")
+    with pytest.raises(sizing.SizingError, match="cell.spice: no nmos network of the inputs joins ZN to VSS"):
+        sizing.sized_netlist(text, "nclp_th22_1", "cell.spice", ["A", "B"], 0.96, 0.48)
+
+
+def test_missing_inverter_names_file():
+    text = NETLIST.replace("MMP6 Y ZN", "MMP6 Y2 ZN")
+    with pytest.raises(sizing.SizingError, match="cell.spice: the output Y is not driven by one inverter"):
+        sizing.networks(*sizing.subckt(text, "nclp_th22_1", "cell.spice"), ["A", "B"], "cell.spice")
 
 
 def test_missing_subckt_names_file():
     text = NETLIST.replace(".subckt nclp_th22_1", ".subckt other")
     with pytest.raises(sizing.SizingError, match="cell.spice: no .subckt nclp_th22_1"):
-        sizing.sized_netlist(text, "cell.spice", 0.96, 0.48)
+        sizing.sized_netlist(text, "nclp_th22_1", "cell.spice", ["A", "B"], 0.96, 0.48)
+
+
+def test_unterminated_subckt_names_file():
+    text = NETLIST.replace(".ends\n", "")
+    with pytest.raises(sizing.SizingError, match="cell.spice: .subckt nclp_th22_1 has no .ends"):
+        sizing.subckt(text, "nclp_th22_1", "cell.spice")
+
+
+def test_garbled_device_names_file_and_line():
+    text = NETLIST.replace("MMN5 nh B VSS VSS sg13_lv_nmos", "MMN5 nh B VSS VSS sg13_hv_nmos")
+    with pytest.raises(sizing.SizingError, match="cell.spice:13: not a device"):
+        sizing.subckt(text, "nclp_th22_1", "cell.spice")
+
+
+def test_width_without_unit_names_file_and_line():
+    text = NETLIST.replace("MMN4 nh A VSS VSS sg13_lv_nmos w=0.15u", "MMN4 nh A VSS VSS sg13_lv_nmos w=0.15")
+    with pytest.raises(sizing.SizingError, match="cell.spice:12: device MMN4 has no width"):
+        sizing.subckt(text, "nclp_th22_1", "cell.spice")
 
 
 def test_unequal_stack_widths_fail():
     text = NETLIST.replace("MMN2 ns B VSS VSS sg13_lv_nmos w=0.60u", "MMN2 ns B VSS VSS sg13_lv_nmos w=0.54u")
-    with pytest.raises(sizing.SizingError, match="cell.spice: devices MN1 MN2 differ"):
-        sizing.drawn_widths(text, "cell.spice")
+    with pytest.raises(sizing.SizingError, match="cell.spice: devices MMN1 MMN2 differ"):
+        sizing.drawn_widths(text, "nclp_th22_1", "cell.spice", ["A", "B"])
 
 
 # ------------------------------------------------------------------
@@ -216,15 +208,21 @@ def test_unequal_stack_widths_fail():
 # ------------------------------------------------------------------
 
 def printed_log(rows):
-    header = ("Index   time            v(a)            v(b)            v(y)\n"
+    header = ("Index   time            v(th22_a)       v(th22_b)       v(th22_y)\n"
               "--------------------------------------------------------------------------------\n")
     body = "".join(f"{index}\t{time:e}\t{a:e}\t{b:e}\t{y:e}\n"
                    for index, (time, a, b, y) in enumerate(rows))
     return "title\n" + header + body
 
 
-def ramp_rows(b_last_ps, a_last_ps):
-    # 10 ps ramps on a 1 ps grid; B last for the first DATA, A last for the second
+WANTED = ["time", "v(th22_a)", "v(th22_b)", "v(th22_y)"]
+EDGES = [balance.Edge("B", 0, 0.5), balance.Edge("A", 0, 1.0, "fall", {"B": 0}),
+         balance.Edge("A", 1, 2.0), balance.Edge("B", 1, 2.5, "rise", {"A": 1}),
+         balance.Edge("A", 0, 3.0), balance.Edge("B", 0, 3.5, "fall", {"A": 0})]
+
+
+def ramp_rows(first_ps, second_ps):
+    # 10 ps ramps on a 1 ps grid; A last for the first DATA edge, B last for the second
     def level(time, edges):
         value = 1.2
         for start, falling in edges:
@@ -235,43 +233,53 @@ def ramp_rows(b_last_ps, a_last_ps):
                 value = 1.2 * (1 - fraction) if falling else 1.2 * fraction
         return value
 
-    a_edges = [(1e-9, True), (3e-9, False), (5e-9, True)]
-    b_edges = [(2e-9, True), (4e-9, False)]
-    y_edges = [(2e-9 + b_last_ps * PS, True), (4.1e-9, False), (5e-9 + a_last_ps * PS, True)]
-    times = [index * PS for index in range(6000)]
-    return [(time, level(time, a_edges), level(time, b_edges), level(time, y_edges))
-            for time in times]
+    a_edges = [(1e-9, True), (2e-9, False), (3e-9, True)]
+    b_edges = [(0.5e-9, True), (2.5e-9, False), (3.5e-9, True)]
+    y_edges = [(1e-9 + first_ps * PS, True), (2.6e-9, False), (3.5e-9 + second_ps * PS, True)]
+    times = [index * PS for index in range(4500)]
+    return [(time, level(time, a_edges), level(time, b_edges), level(time, y_edges)) for time in times]
 
 
-@pytest.mark.parametrize("b_last, a_last", [(100.0, 120.0), (120.0, 100.0)])
-def test_printed_waveform_gives_slower_data_delay(b_last, a_last):
-    columns = sizing.printed_wave(printed_log(ramp_rows(b_last, a_last)), "check.log")
-    assert sizing.wave_data_delay(columns, "check.log") == pytest.approx(120 * PS, rel=1e-6)
+@pytest.mark.parametrize("first, second", [(100.0, 120.0), (120.0, 100.0)])
+def test_printed_waveform_gives_worst_data_delay(first, second):
+    columns = sizing.printed_wave(printed_log(ramp_rows(first, second)), "check.log", WANTED)
+    assert sizing.wave_data_delay(columns, EDGES, "th22", "check.log") == pytest.approx(120 * PS, rel=1e-6)
 
 
 def test_short_sample_names_file_and_line():
     text = printed_log(ramp_rows(100.0, 120.0)[:5]).replace("\n3\t", "\n3\t0.0\t", 1)
     with pytest.raises(sizing.SizingError, match="check.log:7: expected 5 columns"):
-        sizing.printed_wave(text, "check.log")
+        sizing.printed_wave(text, "check.log", WANTED)
 
 
 def test_garbled_sample_names_file_and_line():
     lines = printed_log(ramp_rows(100.0, 120.0)[:5]).splitlines()
     lines[6] = lines[6].replace("1.200000e+00", "1.2000x0e+00", 1)
     with pytest.raises(sizing.SizingError, match="check.log:7: garbled sample"):
-        sizing.printed_wave("\n".join(lines), "check.log")
+        sizing.printed_wave("\n".join(lines), "check.log", WANTED)
 
 
 def test_missing_waveform_names_file():
     with pytest.raises(sizing.SizingError, match="check.log: no printed waveform"):
-        sizing.printed_wave("title\nno table here\n", "check.log")
+        sizing.printed_wave("title\nno table here\n", "check.log", WANTED)
+
+
+def test_missing_column_names_file():
+    with pytest.raises(sizing.SizingError, match="check.log: printed waveform has no v\\(th22_c\\)"):
+        sizing.printed_wave(printed_log(ramp_rows(100.0, 120.0)[:5]), "check.log", WANTED + ["v(th22_c)"])
 
 
 def test_missing_crossing_names_file():
     rows = [(index * PS, 1.2, 1.2, 1.2) for index in range(10)]
-    columns = sizing.printed_wave(printed_log(rows), "check.log")
-    with pytest.raises(sizing.SizingError, match="check.log: falling crossing 1"):
-        sizing.wave_data_delay(columns, "check.log")
+    columns = sizing.printed_wave(printed_log(rows), "check.log", WANTED)
+    with pytest.raises(sizing.SizingError, match="check.log: no falling crossing"):
+        sizing.wave_data_delay(columns, EDGES, "th22", "check.log")
+
+
+def test_schedule_without_data_edge_fails():
+    columns = sizing.printed_wave(printed_log(ramp_rows(100.0, 120.0)), "check.log", WANTED)
+    with pytest.raises(sizing.SizingError, match="measures no DATA edge"):
+        sizing.wave_data_delay(columns, EDGES[2:4], "th22", "check.log")
 
 
 @pytest.mark.parametrize("first, second", [(100.0, 102.01), (102.01, 100.0)])
@@ -283,3 +291,8 @@ def test_methods_just_past_agreement_limit_fail(first, second):
 @pytest.mark.parametrize("first, second", [(100.0, 101.99), (101.99, 100.0)])
 def test_methods_within_agreement_limit_pass(first, second):
     sizing.confirm(first * PS, second * PS, "check")
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(function.FunctionError, match="no row for nclp_th99_1"):
+        sizing.size("nclp_th99_1", 1)
