@@ -37,7 +37,7 @@ BLOCK_REPORTS := build/block/reports/ihp-sg13g2/nclp_demo/base
 BLOCK_FINAL   := $(BLOCK_RESULTS)/6_final.gds
 
 .PHONY: all setup netlist gds lvs lef views extract characterise liberty verilog figures sizing \
-        benches block picture test clean
+        benches block picture test clean FORCE
 .DELETE_ON_ERROR:
 
 all: setup netlist gds lvs lef extract liberty verilog benches
@@ -196,10 +196,17 @@ clean:
 # Benches and stack sizing
 # ------------------------------------------------------------------
 
-benches: build/benches/balance.spice
+benches: build/benches/balance.spice build/benches/hold.spice
 
-build/benches/balance.spice: $(FUNCTIONS) tokring/balance.py tokring/function.py tokring/files.py | setup
-	$(PY) -m tokring.balance $@ $(CELLS)
+# The decks are written on every build, so that they hold the CELLS of this
+# run, a list given on make's command line included.
+build/benches/balance.spice: FORCE | setup
+	$(PY) -m tokring.balance --functions $(FUNCTIONS) $@ $(CELLS)
+
+build/benches/hold.spice: FORCE | setup
+	$(PY) -m tokring.hold --functions $(FUNCTIONS) $@ $(CELLS)
+
+FORCE:
 
 sizing: $(NETLISTS)
 	$(PY) benches/sizing/sizing.py $(CELLS) --jobs $$(nproc)
