@@ -12,7 +12,7 @@ LVS_DECK   := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 
 VENV       := .venv
 PY         := $(VENV)/bin/python
-CELLS      := nclp_th22_1
+CELLS      := nclp_th12_1 nclp_th22_1 nclp_th23_1 nclp_th34w2_1 nclp_th44_1
 CORNERS    := typ_1p20V_25C slow_1p08V_125C
 TYPICAL    := typ_1p20V_25C
 LIMITS     := signoff/nclp.limits.toml
@@ -144,7 +144,7 @@ build/verilog/%.v: build/lib/tokring_nclp_$(TYPICAL).lib $(FUNCTIONS) $(TOKRING)
 	$(PY) -m tokring.verilog $* $< $@
 
 figures: views
-	$(PY) benches/figures/th22_figures.py benches/figures/th22_figures.txt
+	$(PY) benches/figures/leaves.py benches/figures/leaves.txt
 
 # ------------------------------------------------------------------
 # Demonstration block

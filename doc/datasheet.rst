@@ -23,9 +23,8 @@ drawn by KLayout Python scripts with klayout.db, each into one flat cell named
 after the leaf. Parasitics are extracted by Magic through ``signoff extract``,
 and the library is signed off by the ``signoff`` command.
 
-The cell drawn so far is listed below. The other leaves of the plan (nclp_th12_1,
-nclp_th23_1, nclp_th34w2_1, nclp_th44_1, nclp_reg_1 and nclp_regd_1) are not
-built yet and stand in signoff/pending.
+The leaves drawn so far are listed below. The register bits of the plan
+(nclp_reg_1 and nclp_regd_1) are not built yet and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -35,10 +34,30 @@ built yet and stand in signoff/pending.
      - Y falls (DATA) when
      - Y rises (spacer) when
      - Otherwise
+   * - nclp_th12_1
+     - A, B
+     - A or B is low
+     - A and B are high
+     - none, Y = A·B
    * - nclp_th22_1
      - A, B
      - A and B are low
      - A and B are high
+     - Y holds
+   * - nclp_th23_1
+     - A, B, C
+     - two or more inputs are low
+     - every input is high
+     - Y holds
+   * - nclp_th34w2_1
+     - A (weight 2), B, C, D
+     - 2·!A + !B + !C + !D ≥ 3
+     - every input is high
+     - Y holds
+   * - nclp_th44_1
+     - A, B, C, D
+     - every input is low
+     - every input is high
      - Y holds
 
 2. Encoding and handshake
@@ -203,19 +222,27 @@ parallel pair shares its supply contact.
 4.3 Sizing
 ----------
 
-The set and reset widths were chosen by an ngspice sweep on the schematic
-netlist at the typical corner (mos_tt, 1.2 V, 25 C) with 10 fF on Y and
-straight input ramps of 60 ps. The DATA delay runs from the last input's 50%
-fall to Y's 50% fall, and the spacer delay from the last input's 50% rise to
-Y's 50% rise. Each is the slower of A last and B last. The mismatch is
+The set and reset widths of every leaf are chosen by one ngspice sweep on the
+schematic netlist at the typical corner (mos_tt, 1.2 V, 25 C), with 10 fF on Y
+and straight input ramps of 60 ps. The set and reset devices are found in the
+netlist as the input-gated PMOS and NMOS that join ZN to a rail without a hold
+device, and each network is given one width. The deck is written from the
+function table by tokring.balance. It takes the cell through every input edge
+that completes a threshold, in every side state that lets it, so the DATA delay
+(last input's 50% fall to Y's 50% fall) and the spacer delay (last input's 50%
+rise to Y's 50% rise) are each the worst over those edges. The mismatch is
 ``|DATA - spacer| / min(DATA, spacer)``, and the limit is 30%.
 
-The sweep covered the set width from 0.48 um to 0.96 um and the reset width
-from 0.30 um to 0.96 um in steps of 0.06 um. The upper bounds are the room in
-the template between the channel's contacts and the rails. Among the pairs under
-30%, the one with the least worst delay was picked, and pairs within 2% of that
-delay went to the least total width. The result is given in the table below,
-from the run of ``make sizing`` whose report is benches/sizing/th22_sizing.txt.
+The sweep covers the set width from 0.48 um to 0.96 um and the reset width from
+0.30 um to 0.72 um in steps of 0.06 um. The upper bounds are the room for one
+device in the template between the channel's lines and the rails. Among the
+pairs under 30%, the one with the least worst delay is picked, and pairs within
+2% of that delay go to the least total width. A leaf whose stacks could not
+balance within the range would have its set devices drawn as parallel fingers,
+but every leaf balances with single devices. ``make sizing`` runs the sweep for
+every leaf and writes its report to benches/sizing/CELL_sizing.txt, which
+also gives the worst DATA delay at the pick measured a second time from the
+printed waveform in Python. The pick for nclp_th22_1 is given below.
 
 .. list-table::
    :header-rows: 1
@@ -227,39 +254,43 @@ from the run of ``make sizing`` whose report is benches/sizing/th22_sizing.txt.
    * - Reset width (MN1, MN2)
      - 0.48 um
    * - DATA delay
-     - 121.0 ps
+     - 121.4 ps
    * - Spacer delay
-     - 122.9 ps
+     - 122.8 ps
    * - Mismatch
-     - 1.5%
+     - 1.2%
 
 The set width sits at the top of its range, where the DATA delay still falls
-with width. The pair (0.90 um, 0.48 um) missed the 2% tie band by 0.05 ps, so a
-small change of models or deck can move the pick there. The DATA delay at the
-pick was measured a second time from the printed waveform on a 0.1 ps step and
-differs from ngspice's measure by 0.01%.
+with width. The DATA delay at the pick measured from the printed waveform
+differs from ngspice's measure by less than 0.01 ps.
 
-The sizes were then confirmed on the extracted netlist by the bench balance
-(benches/balance/th22_balance.spice), which ``signoff run`` simulates at both
-corners with spec row th22_balance. The sweep runs the same deck, with the
-typical models and the schematic netlist added in front of it. The figures of the run in CI are given
+The sizes are confirmed on the extracted netlists by the bench balance, whose
+deck tokring.balance writes for every leaf into build/benches/balance.spice.
+``signoff run`` simulates it at both corners with one spec row for each leaf
+(th12_balance to th44_balance). The mismatches of the run in CI are given
 below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - DATA delay
-     - Spacer delay
-     - Mismatch
-   * - typ_1p20V_25C
-     - 129.9 ps
-     - 137.5 ps
+   * - Cell
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - nclp_th12_1
+     - 0.2%
+     - 1.8%
+   * - nclp_th22_1
      - 5.9%
-   * - slow_1p08V_125C
-     - 201.3 ps
-     - 217.5 ps
-     - 8.0%
+     - 7.9%
+   * - nclp_th23_1
+     - 1.4%
+     - 1.5%
+   * - nclp_th34w2_1
+     - 3.9%
+     - 8.5%
+   * - nclp_th44_1
+     - 1.1%
+     - 5.9%
 
 4.4 Layout and area
 -------------------
@@ -339,7 +370,7 @@ C·VDD\ :sup:`2` included.
 A C-element can also be built from sg13g2_stdcell gates as
 Y = A·B + Y·(A + B), with sg13g2_and2_1 for A·B, sg13g2_or2_1 for A + B and
 sg13g2_a21o_1 for the sum, whose A1 input takes Y back. The figures below are an
-estimate until the comparison study of the plan (Section 9.3) simulates that
+estimate until the comparison study of the architecture (its Section 9.3) simulates that
 circuit with its wiring. They are summed from the kit's own Liberty at the same
 slew and load, stage by stage: each first gate is loaded by the a21o_1 pin
 that it drives, and the a21o_1 by 10 fF plus its own A1 pin. They come from the
@@ -370,22 +401,582 @@ same run of benches/figures/th22_figures.py.
 4.6 Sign-off
 ------------
 
-Every check of ``signoff run`` that applies to a leaf passes for nclp_th22_1.
-The drawn checks are drc (the kit's KLayout deck), abutment with itself and
-three kit cells in every flip, lvs (Magic and netgen), pex, lef and original.
-The model checks are logic, liberty and arcs at both corners, and rebuilt
-pairs the committed LEF, Liberty and Verilog with the ones just built. The
-design-time LVS of ``make`` runs the kit's KLayout deck (run_lvs.py) against
-the xschem netlist. Two planted faults are caught: a committed LEF moved by one
-grid step fails rebuilt, and the first cell_fall table of the typical Liberty
-halved fails arcs. The routed check passes on nclp_demo (Section 6), which
-places all eight instances of the cell beside kit gates.
+Every check of ``signoff run`` that applies to a leaf passes for nclp_th22_1
+and for each of the leaves of Sections 5 to 8. The drawn checks are drc (the
+kit's KLayout deck), abutment of every pair of leaves and three kit cells in
+every flip, lvs (Magic and netgen), pex, lef and original. The model checks are
+logic, liberty and arcs at both corners, and rebuilt pairs the committed LEF,
+Liberty and Verilog with the ones just built. The design-time LVS of ``make``
+runs the kit's KLayout deck (run_lvs.py) against the xschem netlist. Four
+planted faults are caught. A committed LEF moved by one grid step fails
+rebuilt, and the first cell_fall table of the typical Liberty halved fails
+arcs. The hold1 NMOS of nclp_th23_1 cut in its schematic and layout fails spec
+row hold (Section 9), and the weight-2 input of nclp_th34w2_1 exchanged with B
+in its schematic and layout fails logic for that cell. The routed check passes
+on nclp_demo (Section 11), which places every leaf beside kit gates.
 
-5. Characterisation
-===================
+5. nclp_th12_1
+==============
 
-5.1 Method
-----------
+5.1 Function
+------------
+
+nclp_th12_1 is the completion gate of a dual-rail bit. Y falls (DATA) when A or
+B is low and rises (spacer) when both are high, so under NCL+ it is the AND of
+its inputs and has no hold state. Its Liberty model is combinational, with
+function "A&B". Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - A, B
+     - input
+     - the two rails of a bit, or two completion signals
+   * - Y
+     - output
+     - falls when A or B is low, rises when both are high
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+5.2 Transistors
+---------------
+
+The cell is a NAND2 on the internal node ZN followed by the output inverter.
+Its devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Drain, gate, source
+     - W (um)
+     - Network
+   * - MPS1, MPS2
+     - sg13_lv_pmos
+     - ZN, A, VDD and ZN, B, VDD
+     - 0.72
+     - set: either input low drives ZN high
+   * - MNR1, MNR2
+     - sg13_lv_nmos
+     - ZN, A, ns1 and ns1, B, VSS
+     - 0.72
+     - reset: both inputs high drive ZN low
+   * - MNI, MPI
+     - sg13_lv_nmos, sg13_lv_pmos
+     - Y, ZN, VSS and Y, ZN, VDD
+     - 0.74, 1.12
+     - output inverter
+
+5.3 Sizing and layout
+---------------------
+
+The widths were picked by the sweep of Section 4.3, whose report is
+benches/sizing/nclp_th12_1_sizing.txt. The DATA edge goes through one set
+device and the spacer edge through the two-device reset stack, so the two
+balance with equal widths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Set and reset width
+     - 0.72 um and 0.72 um
+   * - DATA and spacer delay at 10 fF (schematic, tt)
+     - 99.9 ps and 98.8 ps, mismatch 1.1%
+   * - Size
+     - 6 sites, 2.88 um by 3.78 um
+   * - Area
+     - 10.886 um\ :sup:`2`
+   * - Wiring capacitance after extraction
+     - 2.56 fF
+   * - ANTENNAGATEAREA on A and B, ANTENNADIFFAREA on Y
+     - 0.1872 um\ :sup:`2`, 0.6324 um\ :sup:`2`
+
+One NMOS strip and one PMOS strip share their gate columns. A four-site cell
+does not hold the PMOS strip's three gates and four contacted nodes with the
+side margins, and a five-site cell leaves too few channel tracks for ZN and the
+three pins, so the cell is six sites wide.
+
+5.4 Timing and power
+--------------------
+
+The figures below come from the committed Liberty at an input slew of 18.6 ps
+and 10 fF, written by benches/figures/leaves.py into benches/figures/leaves.txt
+in the same way as Section 4.5. Beside them stands sg13g2_and2_1, the kit
+cell of the same function, from the kit's own Liberty at the same grid point
+and corner. Each delay is that of the slower input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - nclp_th12_1, typ_1p20V_25C
+     - sg13g2_and2_1, typ_1p20V_25C
+     - nclp_th12_1, slow_1p08V_125C
+     - sg13g2_and2_1, slow_1p08V_125C
+   * - Area
+     - 10.886 um\ :sup:`2`
+     - 9.072 um\ :sup:`2`
+     - 10.886 um\ :sup:`2`
+     - 9.072 um\ :sup:`2`
+   * - DATA delay (Y falls)
+     - 86.0 ps
+     - 84.2 ps
+     - 133.7 ps
+     - 128.4 ps
+   * - Spacer delay (Y rises)
+     - 87.6 ps
+     - 98.5 ps
+     - 137.3 ps
+     - 153.0 ps
+   * - Input capacitance, A and B
+     - 2.962 fF and 2.889 fF
+     - 2.543 fF and 2.536 fF
+     - 2.867 fF and 2.791 fF
+     - 2.385 fF and 2.365 fF
+   * - Energy of a cycle at 10 fF
+     - 28.10 fJ
+     -
+     - 22.77 fJ
+     -
+   * - Leakage, mean of the stable states
+     - 108.2 pW
+     -
+     - 609.1 pW
+     -
+
+nclp_th12_1 trades 20% more area and about 15% more input capacitance than
+sg13g2_and2_1 for equal DATA and spacer delays. The kit cell is faster to
+DATA, where its output falls, and slower to spacer.
+
+6. nclp_th23_1
+==============
+
+6.1 Function
+------------
+
+nclp_th23_1 forms the carry of the dual-rail adder. Y falls (DATA) when two or
+more of A, B and C are low, rises (spacer) when all three are high, and holds
+otherwise. Its ports are A, B and C (inputs), Y (output), VDD and VSS.
+
+6.2 Transistors
+---------------
+
+The set network is the majority network A·B + C·(A + B) in PMOS, and hold1 is
+the same network in NMOS, which conducts when at least two inputs are high.
+The devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Connection
+     - W (um)
+     - Network
+   * - MPS1, MPS2
+     - sg13_lv_pmos
+     - A from VDD to ps1, B from ps1 to ZN
+     - 0.90
+     - set, branch A·B
+   * - MPS3, MPS4, MPS5
+     - sg13_lv_pmos
+     - C from VDD to ps2, then A and B in parallel from ps2 to ZN
+     - 0.90
+     - set, branch C·(A + B)
+   * - MNR1, MNR2, MNR3
+     - sg13_lv_nmos
+     - C, B, A in series from ZN to VSS
+     - 0.54
+     - reset
+   * - MNHY, MNH1 to MNH5
+     - sg13_lv_nmos
+     - Y from ZN to nh, then the majority network from nh to VSS
+     - 0.15
+     - hold1
+   * - MPHY, MPH1 to MPH3
+     - sg13_lv_pmos
+     - Y from ZN to ph, then A, B, C in parallel to VDD
+     - 0.15
+     - hold0
+   * - MNI, MPI
+     - sg13_lv_nmos, sg13_lv_pmos
+     - output inverter
+     - 0.74, 1.12
+     -
+
+6.3 Sizing and layout
+---------------------
+
+The sweep of Section 4.3 (report benches/sizing/nclp_th23_1_sizing.txt) picked
+the widths below, with the worst of the six DATA side states and the three
+spacer ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Set and reset width
+     - 0.90 um and 0.54 um
+   * - DATA and spacer delay at 10 fF (schematic, tt)
+     - 184.8 ps and 179.7 ps, mismatch 2.8%
+   * - Size
+     - 14 sites, 6.72 um by 3.78 um
+   * - Area
+     - 25.402 um\ :sup:`2`
+   * - Wiring capacitance after extraction
+     - 8.94 fF
+   * - ANTENNAGATEAREA on A and B, on C; ANTENNADIFFAREA on Y
+     - 0.3627 um\ :sup:`2`, 0.2262 um\ :sup:`2`; 0.6324 um\ :sup:`2`
+
+One PMOS strip lies over two NMOS strips on ten shared gate columns. ZN, ph
+and nh2 run on Metal2, which the LEF gives as obstructions. MNHY has a drain of
+its own, joined to the reset stack's ZN drain by a short Metal1 link. This
+costs one site, and it is where the planted fault hold1_cut_th23 cuts the
+cell (Section 9).
+
+6.4 Timing and power
+--------------------
+
+The figures below come from the committed Liberty at an input slew of 18.6 ps
+and 10 fF (benches/figures/leaves.txt). A and B each drive two set devices,
+so their input capacitance is near twice that of C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - DATA delay
+     - 169.0 ps (A last)
+     - 265.8 ps (A last)
+   * - Spacer delay
+     - 168.1 ps (B last)
+     - 272.6 ps (B last)
+   * - Output slew, DATA and spacer
+     - 62.1 ps and 67.6 ps
+     - 100.9 ps and 106.6 ps
+   * - Input capacitance, A, B and C
+     - 6.297, 6.405 and 3.692 fF
+     - 6.121, 6.230 and 3.581 fF
+   * - Energy of a cycle at 10 fF
+     - 36.18 fJ
+     - 29.11 fJ
+   * - Leakage, mean of the 11 stable states
+     - 126.7 pW (65.4 to 158.8 pW)
+     - 743.8 pW (518.5 to 1336.8 pW)
+
+7. nclp_th34w2_1
+================
+
+7.1 Function
+------------
+
+nclp_th34w2_1 forms the sum of the dual-rail adder. A has weight 2 and B, C
+and D weight 1: Y falls (DATA) when 2·!A + !B + !C + !D ≥ 3, rises (spacer)
+when all four inputs are high, and holds otherwise. Its ports are A (the
+weighted input), B, C and D (inputs), Y (output), VDD and VSS.
+
+7.2 Transistors
+---------------
+
+The set network is A·(B + C + D) + B·C·D in PMOS. Its complement, which hold1
+draws in NMOS, is (A + B·C·D)·(B + C + D). The devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Connection
+     - W (um)
+     - Network
+   * - MPS1 to MPS4
+     - sg13_lv_pmos
+     - A from ZN to ps1, then B, C, D in parallel to VDD
+     - 0.90
+     - set, branch A·(B + C + D)
+   * - MPS5 to MPS7
+     - sg13_lv_pmos
+     - B, C, D in series from VDD to ZN
+     - 0.90
+     - set, branch B·C·D
+   * - MNR1 to MNR4
+     - sg13_lv_nmos
+     - A, B, C, D in series from ZN to VSS
+     - 0.48
+     - reset
+   * - MNHY, MNH1 to MNH7
+     - sg13_lv_nmos
+     - Y from ZN to nh1, A in parallel with B, C, D in series to nh2, then B, C, D in parallel to VSS
+     - 0.15
+     - hold1
+   * - MPHY, MPH1 to MPH4
+     - sg13_lv_pmos
+     - Y from ZN to ph, then A, B, C, D in parallel to VDD
+     - 0.15
+     - hold0
+   * - MNI, MPI
+     - sg13_lv_nmos, sg13_lv_pmos
+     - output inverter
+     - 0.74, 1.12
+     -
+
+7.3 Sizing and layout
+---------------------
+
+The sweep of Section 4.3 (report benches/sizing/nclp_th34w2_1_sizing.txt)
+picked the widths below. The slowest DATA edge is the one through the
+three-device branch B·C·D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Set and reset width
+     - 0.90 um and 0.48 um
+   * - DATA and spacer delay at 10 fF (schematic, tt)
+     - 217.7 ps and 218.8 ps, mismatch 0.5%
+   * - Size
+     - 17 sites, 8.16 um by 3.78 um
+   * - Area
+     - 30.845 um\ :sup:`2`
+   * - Wiring capacitance after extraction
+     - 12.9 fF
+   * - ANTENNAGATEAREA on A, on B to D; ANTENNADIFFAREA on Y
+     - 0.2184 um\ :sup:`2`, 0.3549 um\ :sup:`2`; 0.6324 um\ :sup:`2`
+
+A main pair of strips on ten shared gate columns holds the inverter, the reset
+stack beside the parallel group of the set network, the hold devices gated by Y
+and the hold groups. A side pair of three columns holds the series branches
+B·C·D. ZN, ps1, ph and the inner hold1 nodes run on Metal2. The cell is larger
+than nclp_th44_1, which holds the same number of inputs, because its networks
+do not form one Euler path.
+
+7.4 Timing and power
+--------------------
+
+The figures below come from the committed Liberty at an input slew of 18.6 ps
+and 10 fF (benches/figures/leaves.txt). B, C and D each drive two set devices,
+so their input capacitance is near twice that of A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - DATA delay
+     - 210.0 ps (B last)
+     - 328.2 ps (B last)
+   * - Spacer delay
+     - 218.4 ps (D last)
+     - 357.5 ps (D last)
+   * - Output slew, DATA and spacer
+     - 64.5 ps and 77.5 ps
+     - 104.6 ps and 123.4 ps
+   * - Input capacitance, A to D
+     - 3.419, 6.194, 6.784 and 6.266 fF
+     - 3.312, 6.029, 6.619 and 6.096 fF
+   * - Energy of a cycle at 10 fF
+     - 35.30 fJ
+     - 28.33 fJ
+   * - Leakage, mean of the 23 stable states
+     - 139.5 pW (70.3 to 190.7 pW)
+     - 680.4 pW (516.5 to 1440.8 pW)
+
+8. nclp_th44_1
+==============
+
+8.1 Function
+------------
+
+nclp_th44_1 is the four-input C-element of the completion tree. Y falls (DATA)
+when A, B, C and D are all low, rises (spacer) when all four are high, and
+holds otherwise. Its ports are A, B, C and D (inputs), Y (output), VDD and VSS.
+
+8.2 Transistors
+---------------
+
+The networks on ZN follow Section 4.2, each widened to four inputs. Its devices
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Connection
+     - W (um)
+     - Network
+   * - MPS1 to MPS4
+     - sg13_lv_pmos
+     - A, B, C, D in series from ZN to VDD
+     - 0.96
+     - set: every input low drives ZN high
+   * - MNR1 to MNR4
+     - sg13_lv_nmos
+     - A, B, C, D in series from ZN to VSS
+     - 0.42
+     - reset: every input high drives ZN low
+   * - MNHY, MNH1 to MNH4
+     - sg13_lv_nmos
+     - Y from ZN to nh, then A, B, C, D in parallel to VSS
+     - 0.15
+     - hold1
+   * - MPHY, MPH1 to MPH4
+     - sg13_lv_pmos
+     - Y from ZN to ph, then A, B, C, D in parallel to VDD
+     - 0.15
+     - hold0
+   * - MNI, MPI
+     - sg13_lv_nmos, sg13_lv_pmos
+     - output inverter
+     - 0.74, 1.12
+     -
+
+8.3 Sizing and layout
+---------------------
+
+The sweep of Section 4.3 (report benches/sizing/nclp_th44_1_sizing.txt) picked
+the widths below. The set width sits at the top of the sweep, where the
+four-device PMOS stack still balances the reset stack within the 30% limit, so
+no parallel fingers are drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Set and reset width
+     - 0.96 um and 0.42 um
+   * - DATA and spacer delay at 10 fF (schematic, tt)
+     - 216.1 ps and 203.4 ps, mismatch 6.3%
+   * - Size
+     - 13 sites, 6.24 um by 3.78 um
+   * - Area
+     - 23.587 um\ :sup:`2`
+   * - Wiring capacitance after extraction
+     - 7.79 fF
+   * - ANTENNAGATEAREA on A to D, ANTENNADIFFAREA on Y
+     - 0.2184 um\ :sup:`2`, 0.6324 um\ :sup:`2`
+
+Every transistor lies in one NMOS and one PMOS strip on shared gate columns:
+the inverter, the hold gates of A and Y, the ZN node, the series stacks and the
+hold gates of D, C and B. ZN crosses the channel on a GatPoly jumper, and a
+GatPoly bridge joins the D columns of the stacks and of the hold networks.
+
+8.4 Timing and power
+--------------------
+
+The figures below come from the committed Liberty at an input slew of 18.6 ps
+and 10 fF (benches/figures/leaves.txt). Each delay is that of the slowest
+input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - DATA delay
+     - 213.0 ps (C last)
+     - 334.7 ps (C last)
+   * - Spacer delay
+     - 215.3 ps (A last)
+     - 354.5 ps (A last)
+   * - Output slew, DATA and spacer
+     - 65.8 ps and 75.7 ps
+     - 106.5 ps and 121.0 ps
+   * - Input capacitance, A to D
+     - 3.730, 3.653, 3.596 and 3.334 fF
+     - 3.624, 3.550, 3.486 and 3.224 fF
+   * - Energy of a cycle at 10 fF
+     - 32.36 fJ
+     - 25.96 fJ
+   * - Leakage, mean of the 30 stable states
+     - 96.7 pW (45.2 to 147.8 pW)
+     - 531.2 pW (320.3 to 1005.5 pW)
+
+9. Hold bench
+=============
+
+A leaf with hysteresis must keep Y at its rail for as long as its inputs stay
+in a hold state. The hold bench checks this on the extracted netlists at both
+corners. Its deck is written by tokring.hold from cells/functions.txt for the
+cells of the build (build/benches/hold.spice), and ``signoff run`` simulates it
+as bench hold with spec row hold.
+
+Each cell is driven by its own piecewise-linear sources through every hold
+state that single-input moves reach. A state with Y = 1 is entered from spacer
+and a state with Y = 0 from DATA, one input at a time with 50 ps ramps, so no
+vector on the way drives Y to the other level. Each state is held for 20 us,
+and the largest deviation of Y from its rail is measured from 5 ns after the
+last ramp to the end of the hold. The transient uses gear integration with a
+maximum step of 50 ns, because trapezoidal integration rings by about 0.5 mV
+after each edge, far above the leakage offset that is measured. Spec row hold
+bounds the worst deviation over every state of every cell at 10% of VDD.
+
+The hold states of each leaf are listed below. The cells run side by side in
+one transient of 560 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Hold states
+   * - nclp_th12_1
+     - none
+   * - nclp_th22_1
+     - 4
+   * - nclp_th23_1
+     - 6
+   * - nclp_th34w2_1
+     - 14
+   * - nclp_th44_1
+     - 28
+
+The worst deviation of the run in CI, over all 52 states, is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst deviation of Y
+   * - typ_1p20V_25C
+     - 6.5e-05% of VDD (0.8 uV)
+   * - slow_1p08V_125C
+     - 1.8e-04% of VDD (1.9 uV)
+
+A cut of the hold1 NMOS (the one gated by Y) is seen by the bench. With Y = 1
+held, the set PMOS out-leaks the reset stack at the slow corner, so ZN rises and
+Y falls within microseconds, well inside the 20 us hold. The planted fault
+hold1_cut_th23 cuts that device in the schematic and the layout of nclp_th23_1,
+and spec row hold fails on it. In signoff's run of that fault the worst deviation was 100.0% of VDD at the slow corner, where Y reached the other rail, and 0.029% at the typical corner.
+
+A cut of the hold0 PMOS is a blind spot of the bench. With Y = 0 held, leakage
+already holds ZN at the level that the hold0 PMOS would hold, so no hold time
+shows the cut. It is therefore not planted as a fault.
+
+The worst deviation was compared once with a second method. For nclp_th22_1 at
+the typical corner, tests/test_hold.py runs the deck in ngspice with Y printed
+at every time point and finds each state's least and greatest value in Python.
+Both agree with the deck's measurements to every printed digit.
+
+10. Characterisation
+====================
+
+10.1 Method
+-----------
 
 The characteriser (tokring/characterise.py) runs ngspice 45 on the netlist
 that ``signoff extract`` writes, build/extracted/CELL.spice, with the kit's
@@ -479,8 +1070,8 @@ transients (nclp_th22_1, A, 18.6 ps, typ_1p20V_25C), run alone on this
 machine, took 1.35 s of wall time, 1.29 s of user time and 0.06 s of system
 time, so it ran on one core.
 
-5.2 Views
----------
+10.2 Views
+----------
 
 ``make`` writes build/lib/tokring_nclp_CORNER.lib for each corner and
 build/verilog/CELL.v for each cell, and ``make views`` copies them to lib/ and
@@ -494,8 +1085,8 @@ are the cell_rise and cell_fall entries of the typical Liberty at 96.6 ps and
 23.4 fF. Yosys reads no primitives, so under ``YOSYS`` the primitive is a black
 box.
 
-5.3 Second figures
-------------------
+10.3 Second figures
+-------------------
 
 signoff simulates delays, slews, pin capacitance, leakage and the sum of the
 rise and fall energy again. The split of the energy between the two edges and
@@ -529,19 +1120,22 @@ the four devices whose gate is A, the channel, overlap and fringe capacitance
 from the kit's PSP parameters and effective lengths, plus 1.674 fF of
 extracted wiring on A. It leaves out the bias dependence of the gate charge.
 
-6. nclp_demo
-===========
+11. nclp_demo
+=============
 
-6.1 Design
-----------
+11.1 Design
+-----------
 
-nclp_demo places and routes every leaf drawn so far in a block of
-sg13g2_stdcell gates, so that the leaves are shown to work with OpenROAD,
-the kit's DRC deck and LVS in a real layout. In this first form the self-timed
-part is a two-phase Muller pipeline of eight nclp_th22_1 stages. Stage i takes
-the output of stage i-1 on A and the inverted output of stage i+1 on B, so it
-passes a transition forward only when the stage after it has taken the last
-one.
+nclp_demo places and routes the leaves in a block of sg13g2_stdcell gates, so
+that they are shown to work with OpenROAD, the kit's DRC deck and LVS in a real
+layout. It holds two self-timed parts, each with a clocked source and sink: a
+two-phase Muller pipeline of eight nclp_th22_1 stages, and a 3-bit dual-rail
+adder of nclp_th23_1 and nclp_th34w2_1 gates whose completion is formed by
+nclp_th12_1 and nclp_th44_1 gates.
+
+In the pipeline, stage i takes the output of stage i-1 on A and the inverted
+output of stage i+1 on B, so it passes a transition forward only when the
+stage after it has taken the last one.
 
 The pipeline is driven by a clocked source and drained by a clocked sink.
 The source toggles its request as soon as the first stage's output, passed
@@ -557,6 +1151,33 @@ in place of an inverter. Its second input is high while the block is in reset,
 which lets every stage fall as soon as the one before it has, starting from
 the source's request, which is held low. The reset input is synchronised by a
 further pair of flops, asserted at once and released on the clock.
+
+The adder is a ripple-carry adder in the NCL+ encoding. Bit i forms its carry
+out with COT = TH23(AT, BT, CIT) and COF = TH23(AF, BF, CIF), and its sum with
+ST = TH34W2(COF, AT, BT, CIT) and SF = TH34W2(COT, AF, BF, CIF), in which the
+weight-2 input is pin A. The carry out of bit i is the carry in of bit i+1.
+An nclp_th12_1 on each of the four result bits (S0, S1, S2 and the carry out)
+is low when that bit holds DATA, and an nclp_th44_1 over the four gives the
+completion, which is low when every result bit holds DATA and high when every
+one holds spacer. The adder has no register of its own, and its sum gates are
+input-complete, so the completion says DATA only once every operand rail has.
+
+The adder's source and sink work a four-phase handshake on the completion,
+which enters the clock domain through a two-flop synchroniser of
+sg13g2_dfrbpq_1 flops. The operands come from an 8-bit LFSR
+(x^8 + x^6 + x^5 + x^4 + 1, seeded with 1), whose bits 2 to 0 give a, bits 5
+to 3 give b and bit 6 the carry in. When the synchronised completion shows
+spacer the source drives the operands as DATA, and when it shows DATA the
+source drives spacer and steps the LFSR. Every rail has its own flop, which
+is held at spacer through reset, so no leaf starts in an unknown hold state.
+An addition takes six clock cycles, and every 255 additions the operands pass
+through all 128 combinations.
+
+The sink reads the four result bits on the cycle that the synchronised
+completion turns to DATA. The source launches spacer on the same edge, so the
+LFSR still holds the operands of the sum being read. A result is counted as
+wrong when a bit has both rails low (illegal) or both high, or when the 4-bit
+sum differs from a + b + carry in. The count of wrong results stops at 255.
 
 The ports are listed below.
 
@@ -578,9 +1199,15 @@ The ports are listed below.
    * - issued[15:0]
      - output
      - requests issued by the source, modulo 2^16
+   * - adds[15:0]
+     - output
+     - additions read by the adder's sink, modulo 2^16
+   * - add_errors[7:0]
+     - output
+     - wrong or illegal sums read by the adder's sink, held at 255
 
-6.2 Constraints
----------------
+11.2 Constraints
+----------------
 
 The clocked part is timed at the typical corner to a 5 ns clock with 0.1 ns of
 uncertainty. Inputs and outputs are given 20% of the period, and the reset
@@ -590,17 +1217,23 @@ The SDC disables the B-to-Y arc of every TH22 and declares the paths into the
 first flop of each synchroniser false, so no timed path runs through the
 pipeline.
 
+The adder has no loop. The path from its completion into the first
+synchroniser flop is false, and the paths from the source's rail flops
+through the leaves to the sink's counters are ordinary paths of the 5 ns
+clock. The summary step fails the build when a timed path runs through a
+TH22, or when none runs through a TH23 or TH34W2 gate.
+
 OpenSTA 3.1.0 levelizes the timing graph without the SDC and cuts each loop
 itself, where its depth-first search closes it. In the routed netlist all 14
 cuts fall on the disabled B-to-Y arcs. An earlier netlist of this block had
 them on the A-to-Y arcs of stages 1 to 7 instead, so the summary step fails
-the build when a cut lands on an arc that the SDC leaves enabled.
+the build when a cut lands anywhere but on the disabled B-to-Y arc of a TH22.
 
-6.3 Floorplan and power grid
-----------------------------
+11.3 Floorplan and power grid
+-----------------------------
 
-The die is 140.16 um by 141.12 um. The core is 100.80 um by 102.06 um, which
-is 210 sites in each of 27 rows, with 19.68 um left and right of it, 18.90 um
+The die is 200.64 um by 201.60 um. The core is 161.28 um by 162.54 um, which
+is 336 sites in each of 43 rows, with 19.68 um left and right of it, 18.90 um
 below and 20.16 um above, where the power ring lies. The power grid, drawn by the block's
 own PDN script, is given below. Fill cells are sg13g2_fill_1 and
 sg13g2_fill_2 only, because the decap cells break rule M1.b.
@@ -635,36 +1268,36 @@ grid of their own because pdngen repairs the followpins against the next layer
 of their grid, which it can't do with a parallel layer. pdngen trims each strap
 to its outermost TopMetal1 via.
 
-6.4 Results
------------
+11.4 Results
+------------
 
 The table below gives the cells of the routed block, from build/block/summary.txt
 of the ``make block`` run that drew the picture below (OpenROAD 26Q2, OR_SEED
-1). A clean clone in CI gave the same summary.
+1).
 
 .. list-table::
    :header-rows: 1
 
    * - Kind
      - Cells
-   * - nclp_th22_1
-     - 8
+   * - NCL+ leaves (8 nclp_th22_1, 6 nclp_th23_1, 6 nclp_th34w2_1, 4 nclp_th12_1, 1 nclp_th44_1)
+     - 25
    * - Flip-flops (sg13g2_dfrbpq_1)
-     - 47
+     - 97
    * - Clock buffers
-     - 9
+     - 17
    * - Other buffers and inverters
-     - 47
+     - 123
    * - Logic gates
-     - 90
+     - 215
    * - Tie cells
      - 1
    * - Fill cells
-     - 1784
+     - 4739
 
-The placed cells cover 3948 um2, 38.4% of the core. At the typical corner and
-a 5 ns period the worst setup slack is 3.306 ns and the worst hold slack
-0.096 ns, with no slew or capacitance violation, and the global router's
+The placed cells cover 9308 um2, 35.5% of the core. At the typical corner and
+a 5 ns period the worst setup slack is 2.578 ns and the worst hold slack
+0.080 ns, with no slew or capacitance violation, and the global router's
 antenna check finds no violation. ``signoff run`` passes its
 routed check on the final GDS: every row cell is used as now drawn, the kit's
 KLayout DRC deck finds nothing, and LVS matches every device.
@@ -675,23 +1308,31 @@ KLayout DRC deck finds nothing, and LVS matches every device.
 The picture is drawn by KLayout in batch (``make picture``) from the final GDS,
 with the platform's layer properties.
 
-6.5 Functional run
-------------------
+11.5 Functional run
+-------------------
 
 The netlist that the flow writes after routing is simulated by Icarus Verilog
-with the kit's cell models, the project's Verilog model of nclp_th22_1 and its
-specify delays. The kit's models put ``ifnone`` before edge-sensitive paths,
-which the language forbids and Icarus refuses, so a copy under build/ drops
-those lines. Every path delay of the kit's models is zero, so only the TH22
-gates delay a signal, and a hazard that real gate delays would expose can pass
+with the kit's cell models, the project's Verilog models of the leaves and
+their specify delays. The kit's models put ``ifnone`` before edge-sensitive
+paths, which the language forbids and Icarus refuses, so a copy under build/
+drops those lines. Every path delay of the kit's models is zero, so only the
+leaves delay a signal, and a hazard that real gate delays would expose can pass
 unseen. No SDF from the routed block is annotated.
 
-The testbench holds reset for 4 cycles, runs 270,000 cycles of 5 ns, and prints
-the cycle and both counters whenever either moves. A Python model of the source,
-the sink, their synchronisers and the pipeline, with the pipeline settled
-between clock edges, predicts the same list. The two must agree at every cycle,
-and the final count within a band of 0. In the run of this step both gave
-97,801 moves and a final count of 2,495, after the counter had wrapped once.
+The testbench holds reset for 4 cycles, runs 80,000 cycles of 5 ns, and prints
+the cycle and all four counters whenever one of them moves. A Python model of
+both sources and sinks, their synchronisers, the pipeline and the adder
+predicts the same list. It settles the pipeline and the adder between clock
+edges, each leaf of the adder from its threshold and input weights, so that
+the completion follows from the rails that the source drives. The two lists
+must agree at every cycle, the final count and adds must lie within a band of
+0, and add_errors must be 0. For this run the model predicts 37,486 moves, a
+final count of 20,157 and 13,333 additions without an error.
+
+The run is shorter than the 270,000 cycles of the block's first form, because
+the adder's flops and gates roughly triple the time that Icarus takes for a
+cycle. The 16-bit counters therefore no longer wrap within it, and the model's
+wrap of the count is tested on its own over 270,000 cycles.
 
 Its tests run the same comparison for 300 cycles on copies of the routed
 netlist with one fault each. A stage whose acknowledge is tied low stalls the
@@ -700,8 +1341,20 @@ a bypassed stage, a one-flop synchroniser on either side, a sink that reads
 the fourth stage, count[0] or count[3] stuck at 0, and a TH22 model replaced by
 a buffer.
 
-7. Budgets
-==========
+In the adder, the weight-2 input of adder[1].sum_false exchanged with its B
+input makes the sink count wrong sums. The same exchange on any of the six sum
+gates parts from the model, and a model with the same exchange follows the
+netlist at every cycle. Most such exchanges leave both rails of a bit at spacer
+for some operands, which stalls the adder before a sum is read wrong.
+
+A result bit left out of the completion is not caught. Every bit settles within
+a few leaf delays, long before the sink reads it, so the missing bit changes
+neither the timing nor a sum, and its test is marked as an expected failure.
+When that bit is also delayed by 20 ns the sink counts wrong sums, while the
+same delay with the completion intact only slows the adder.
+
+12. Budgets
+===========
 
 CI must finish within 60 minutes on two cores. The times below are from clean
 clones restricted to two cores with ``taskset -c 0,1``. The first four rows

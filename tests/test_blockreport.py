@@ -60,7 +60,7 @@ def test_garbled_line_names_file_and_line(removed, line, message):
 
 
 @pytest.mark.parametrize("key", ["setup_slack_ns", "hold_slack_ns", "rows", "loop_cuts",
-                                 "handshake_paths", "unconstrained_endpoints"])
+                                 "handshake_paths", "adder_paths", "unconstrained_endpoints"])
 def test_missing_key_fails(key):
     with pytest.raises(ReportError, match=f"no {key}"):
         values(**{key: None})
@@ -180,6 +180,11 @@ def test_timed_path_through_handshake_fails():
         "1 timed paths run through the handshake"]
 
 
+def test_adder_without_timed_paths_fails():
+    assert blockreport.check(values(adder_paths=1), 3.35) == []
+    assert blockreport.check(values(adder_paths=0), 3.35) == ["no timed path runs through the adder"]
+
+
 CUT = "loop_cut nclp_th22_1 stage[1].rest.gate B Y disabled"
 
 
@@ -189,11 +194,23 @@ CUT = "loop_cut nclp_th22_1 stage[1].rest.gate B Y disabled"
     # The forward arc of a stage, which OpenSTA chose in an earlier netlist
     (CUT, "loop_cut nclp_th22_1 stage[1].rest.gate A Y enabled",
      "OpenSTA cut a loop at stage[1].rest.gate A to Y, an arc that the constraints leave enabled"),
+    (CUT, "loop_cut nclp_th22_1 stage[1].rest.gate A Y disabled",
+     "OpenSTA cut a loop at stage[1].rest.gate A to Y, which is not the acknowledge arc B to Y"),
+    (CUT, "loop_cut nclp_th23_1 adder[0].carry_true B Y disabled",
+     "OpenSTA cut a loop outside the handshake, at adder[0].carry_true (nclp_th23_1) B to Y"),
     ("unconstrained rin_sync1/D", "unconstrained req_reg/D", "req_reg/D is not constrained"),
+    ("unconstrained rin_sync1/D", "unconstrained done_sync2/D", "done_sync2/D is not constrained"),
 ])
 def test_loop_cut_or_endpoint_outside_handshake_fails(old, new, problem):
     changed = text().replace(old, new)
     assert blockreport.check(blockreport.parse(changed, "summary.txt"), 3.35) == [problem]
+
+
+def test_every_first_synchroniser_flop_may_be_unconstrained():
+    pins = "".join(f"unconstrained {pin}\n" for pin in ("rin_sync1/D", "ack_sync1/D", "done_sync1/D"))
+    changed = text().replace("unconstrained rin_sync1/D\n", pins)
+    changed = changed.replace("unconstrained_endpoints 1", "unconstrained_endpoints 3")
+    assert blockreport.check(blockreport.parse(changed, "summary.txt"), 3.35) == []
 
 
 # Command line
@@ -206,6 +223,7 @@ def test_main_writes_summary(tmp_path):
     written = out.read_text()
     assert "utilisation_pct  4.9" in written
     assert "NCL+ leaves" in written
+    assert "adder_paths      24" in written
 
 
 def test_main_fails_and_leaves_nothing(tmp_path, capsys):

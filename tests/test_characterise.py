@@ -311,6 +311,45 @@ def test_lost_operating_point_names_the_state(monkeypatch, tmp_path):
         characterise.leakages(th22(), TYPICAL, NETLIST, tmp_path, [])
 
 
+INVERTER = """\
+.subckt nclp_th22_1 A B Y VDD VSS
+X0 VDD zn Y VDD sg13_lv_pmos w=1.12u l=0.13u
+X1 Y zn VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+X2 zn Y nh VSS sg13_lv_nmos w=0.15u l=0.13u
+Cw0 Y zn 1e-16
+.ends
+"""
+
+
+def test_inverter_input_is_found(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(INVERTER)
+    assert characterise.inverter_inputs(th22(), netlist) == {"Y": "zn"}
+
+
+def test_output_with_two_gate_nets_gets_no_inner_nodeset(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(INVERTER.replace("X1 Y zn VSS", "X1 Y ZN2 VSS"))
+    assert characterise.inverter_inputs(th22(), netlist) == {}
+    deck = characterise.leakage_deck(th22(), TYPICAL, netlist, [((1, 1), (1,))])
+    assert ".nodeset v(x0.y)=1.2" in deck and "xdut." not in deck
+
+
+def test_leakage_deck_sets_the_inner_node_opposite(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(INVERTER)
+    deck = characterise.leakage_deck(th22(), TYPICAL, netlist, [((1, 0), (1,)), ((1, 0), (0,))])
+    assert ".nodeset v(x0.y)=1.2\n.nodeset v(x0.xdut.zn)=0\n" in deck
+    assert ".nodeset v(x1.y)=0\n.nodeset v(x1.xdut.zn)=1.2\n" in deck
+
+
+def test_leakage_deck_needs_the_cell(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(INVERTER.replace("nclp_th22_1", "other"))
+    with pytest.raises(CharacterisationError, match="no .subckt nclp_th22_1"):
+        characterise.leakage_deck(th22(), TYPICAL, netlist, [((1, 1), (1,))])
+
+
 # ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_figures.py    Unit tests of the datasheet figures of nclp_th22_1
+# test_figures.py    Unit tests of the datasheet figures of the leaves
 # ------------------------------------------------------------------
 
 import importlib.util
@@ -11,8 +11,8 @@ import pytest
 from tokring.liberty import Table
 
 ROOT   = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "figures" / "th22_figures.py"
-spec = importlib.util.spec_from_file_location("th22_figures", SCRIPT)
+SCRIPT = ROOT / "benches" / "figures" / "leaves.py"
+spec = importlib.util.spec_from_file_location("leaves", SCRIPT)
 figures = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(figures)
 
@@ -70,7 +70,7 @@ def test_last_input_is_the_slower_each_way(monkeypatch, slower_fall, slower_rise
     delays[(slower_fall, "fall")] = 0.15
     delays[(slower_rise, "rise")] = 0.25
     monkeypatch.setattr(figures.liberty, "read", lambda path: stub_library(delays))
-    found = figures.leaf_figures("stub.lib")
+    found = figures.leaf_figures("stub.lib", "nclp_th22_1")
     assert (found["data_input"], found["data_ns"]) == (slower_fall, pytest.approx(0.15))
     assert (found["spacer_input"], found["spacer_ns"]) == (slower_rise, pytest.approx(0.25))
     assert found["internal_pj"] == pytest.approx(0.008)
@@ -81,7 +81,7 @@ def test_last_input_is_the_slower_each_way(monkeypatch, slower_fall, slower_rise
 def test_missing_cell_fails(monkeypatch):
     monkeypatch.setattr(figures.liberty, "read", lambda path: SimpleNamespace(cells={}, attributes={}))
     with pytest.raises(figures.FigureError, match="stub.lib: no cell nclp_th22_1"):
-        figures.leaf_figures("stub.lib")
+        figures.leaf_figures("stub.lib", "nclp_th22_1")
 
 
 # ------------------------------------------------------------------
@@ -138,11 +138,48 @@ def test_kit_missing_gate_fails(tmp_path):
         figures.kit_celement(path)
 
 
+def and2_library(a_fall, b_fall):
+    def group(pin, fall):
+        return f"""      timing () {{
+        related_pin : "{pin}";
+        cell_fall (t2) {{ values ("{fall}, {fall}", "{fall}, {fall}"); }}
+        cell_rise (t2) {{ values ("0.2, 0.2", "0.2, 0.2"); }}
+      }}
+"""
+    return KIT.replace("  cell (sg13g2_a21o_1) {", f"""  cell (sg13g2_and2_1) {{
+    area : 9.07;
+    pin (A) {{ direction : input; capacitance : 0.0031; }}
+    pin (B) {{ direction : input; capacitance : 0.0029; }}
+    pin (X) {{
+      direction : output;
+{group("A", a_fall)}{group("B", b_fall)}    }}
+  }}
+  cell (sg13g2_a21o_1) {{""")
+
+
+@pytest.mark.parametrize("a_fall, b_fall, last", [(0.1, 0.15, "B"), (0.15, 0.1, "A")])
+def test_kit_and_takes_the_slower_input(tmp_path, a_fall, b_fall, last):
+    path = tmp_path / "kit.lib"
+    path.write_text(and2_library(a_fall, b_fall))
+    found = figures.kit_and(path)
+    assert (found["fall_input"], found["fall_ns"]) == (last, pytest.approx(0.15))
+    assert found["rise_ns"] == pytest.approx(0.2)
+    assert found["area"] == pytest.approx(9.07)
+    assert found["capacitance_pf"] == {"A": pytest.approx(0.0031), "B": pytest.approx(0.0029)}
+
+
+def test_kit_and_missing_fails(tmp_path):
+    path = tmp_path / "kit.lib"
+    path.write_text(KIT)
+    with pytest.raises(figures.FigureError, match="kit.lib: no cell sg13g2_and2_1"):
+        figures.kit_and(path)
+
+
 # ------------------------------------------------------------------
 # The committed figures are those of the committed Liberty
 # ------------------------------------------------------------------
 
 def test_committed_figures_are_current(tmp_path):
-    out = tmp_path / "th22_figures.txt"
+    out = tmp_path / "leaves.txt"
     assert figures.main([str(out)]) == 0
-    assert out.read_text() == (ROOT / "benches" / "figures" / "th22_figures.txt").read_text()
+    assert out.read_text() == (ROOT / "benches" / "figures" / "leaves.txt").read_text()

@@ -65,7 +65,7 @@ def clean_shapes():
             (0.10, 2.40, 0.60, 2.60),              # floating, for OBS
         ],
         "Metal2": [
-            (0.50, 1.00, 0.70, 3.00),
+            (0.50, 2.20, 0.70, 3.00),              # clear of A's Via1 pads
         ],
     }
 
@@ -176,7 +176,7 @@ MACRO nclp_probe_1
     LAYER Metal1 ;
       RECT 0.100 2.400 0.600 2.600 ;
     LAYER Metal2 ;
-      RECT 0.500 1.000 0.700 3.000 ;
+      RECT 0.500 2.200 0.700 3.000 ;
   END
 END nclp_probe_1
 
@@ -552,3 +552,44 @@ def test_command_line_failure(tmp_path):
     assert result.returncode == 1
     assert str(gds) in result.stderr and CELL in result.stderr
     assert not out.exists()
+
+
+# ------------------------------------------------------------------
+# Access points against the cell's own Metal2
+# ------------------------------------------------------------------
+
+def points_beside(metal2, metal=None, sites=4):
+    metal = metal if metal is not None else region((0.335, 1.0, 0.625, 1.21))
+    return [x / 1000 for x in lef.access_points(metal, sites, 480, 5, [(290, 210), (210, 290)],
+                                                metal2, [(290, 200), (200, 290)], 210)]
+
+
+def test_metal2_at_the_space_below_leaves_the_point():
+    # the 0.20 um tall pad centred at 1.105 reaches down to 1.005, so 0.795 is exactly the space
+    assert points_beside(region((0.0, 0.595, 1.92, 0.795))) == [0.48]
+
+
+def test_metal2_just_inside_the_space_below_takes_the_point():
+    assert points_beside(region((0.0, 0.595, 1.92, 0.80))) == []
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_metal2_beside_the_pad(side):
+    # the narrower, 0.20 um wide pad spans 0.38 to 0.58
+    clear = (0.0, 0.0, 0.17, 3.78) if side == "left" else (0.79, 0.0, 1.92, 3.78)
+    near = (0.0, 0.0, 0.175, 3.78) if side == "left" else (0.785, 0.0, 1.92, 3.78)
+    assert points_beside(region(clear)) == [0.48]
+    assert points_beside(region(near)) == []
+
+
+def test_tall_pin_keeps_the_points_that_clear_metal2():
+    # a pin 0.60 um tall under a Metal2 line over its lower part keeps its upper points
+    metal = region((0.335, 1.0, 0.625, 1.60))
+    assert points_beside(region((0.0, 0.90, 1.92, 1.10)), metal) == [0.48]
+    assert points_beside(region((0.0, 0.90, 1.92, 1.40)), metal) == []
+
+
+def test_metal2_elsewhere_leaves_every_point():
+    metal = region((0.335, 1.0, 1.105, 1.21))
+    assert points_beside(region((0.0, 3.0, 1.92, 3.2)), metal) == [0.48, 0.96]
+    assert points_beside(db.Region(), metal) == [0.48, 0.96]

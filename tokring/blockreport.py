@@ -23,6 +23,7 @@ SINGLE = {
     "cap_violations":  [int],
     "loop_cuts":       [int],
     "handshake_paths": [int],
+    "adder_paths":     [int],
     "unconstrained_endpoints": [int],
 }
 
@@ -32,7 +33,11 @@ CORE_MIN_UM       = 100.0
 FINITE_NS         = 1e6
 
 # Inputs of the first synchroniser flops, whose paths are false
-ASYNCHRONOUS = {"ack_sync1/D", "rin_sync1/D"}
+ASYNCHRONOUS = {"ack_sync1/D", "rin_sync1/D", "done_sync1/D"}
+
+# The only arc on which OpenSTA may cut a loop, one that the SDC disables
+HANDSHAKE_GATE = "nclp_th22_1"
+ACKNOWLEDGE    = ("B", "Y")
 
 KINDS = ("NCL+ leaves", "flip-flops", "clock buffers", "buffers and inverters",
          "logic gates", "tie cells", "fill cells")
@@ -186,13 +191,18 @@ def check(values, flow):
                         f"{flow} ns in the flow's report")
     if values["handshake_paths"] != 0:
         problems.append(f"{values['handshake_paths']} timed paths run through the handshake")
+    if values["adder_paths"] == 0:
+        problems.append("no timed path runs through the adder")
     for master, instance, start, end, kind in values["loop_cut"]:
-        if not master.startswith("nclp_"):
+        if master != HANDSHAKE_GATE:
             problems.append(f"OpenSTA cut a loop outside the handshake, at {instance} "
                             f"({master}) {start} to {end}")
         elif kind != "disabled":
             problems.append(f"OpenSTA cut a loop at {instance} {start} to {end}, an arc that "
                             f"the constraints leave enabled")
+        elif (start, end) != ACKNOWLEDGE:
+            problems.append(f"OpenSTA cut a loop at {instance} {start} to {end}, which is not "
+                            f"the acknowledge arc {' to '.join(ACKNOWLEDGE)}")
     for pin in values["unconstrained"]:
         if pin not in ASYNCHRONOUS:
             problems.append(f"{pin} is not constrained")
@@ -213,7 +223,8 @@ def write(out, values, flow, source):
              f"flow_slack_ns    {flow:.2f}",
              f"hold_slack_ns    {values['hold_slack_ns']:.3f}",
              f"loop_cuts        {values['loop_cuts']}",
-             f"handshake_paths  {values['handshake_paths']}"]
+             f"handshake_paths  {values['handshake_paths']}",
+             f"adder_paths      {values['adder_paths']}"]
     lines += [f"cells            {count:5d}  {group}" for group, count in counts.items()]
     lines += [f"loop_cut         {' '.join(cut)}" for cut in values["loop_cut"]]
     lines += [f"unconstrained    {pin}" for pin in values["unconstrained"]]

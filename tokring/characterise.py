@@ -205,8 +205,32 @@ def transient_deck(cell, corner, netlist, stimuli, loads_pf, stem):
     return "\n".join(lines), probes
 
 
+def inverter_inputs(cell, netlist):
+    """{output: the net that drives its inverter}, for outputs driven by exactly one gate net."""
+    text = Path(netlist).read_text()
+    body = re.search(rf"^\.subckt\s+{cell.name}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if body is None:
+        raise CharacterisationError(f"{netlist}: no .subckt {cell.name}")
+    found = {}
+    for output in cell.outputs:
+        gates = set()
+        for line in body.group(0).splitlines():
+            words = line.split()
+            if len(words) > 5 and words[0][0] in "XxMm" and words[5].startswith("sg13_lv_") and output.name in (words[1], words[3]):
+                gates.add(words[2])
+        if len(gates) == 1:
+            found[output.name] = gates.pop()
+    return found
+
+
 def leakage_deck(cell, corner, netlist, states):
+    """One operating point of every stable state.
+
+    The output and the net that drives its inverter are both nodeset, because a
+    cell with wide hold networks can otherwise settle in the other held state.
+    """
     ports = " ".join(name.lower() for name in [*cell.inputs, *(output.name for output in cell.outputs)])
+    inner = inverter_inputs(cell, netlist)
     lines = header(f"{cell.name} leakage at {corner.name}", corner, netlist)
     prints = []
     for at, (vector, outputs) in enumerate(states):
@@ -214,6 +238,8 @@ def leakage_deck(cell, corner, netlist, states):
         lines += [f"v{name.lower()} {name.lower()} 0 {level * corner.vdd:g}" for name, level in zip(cell.inputs, vector)]
         lines += [".ends", f"x{at} state{at}"]
         lines += [f".nodeset v(x{at}.{output.name.lower()})={level * corner.vdd:g}" for output, level in zip(cell.outputs, outputs)]
+        lines += [f".nodeset v(x{at}.xdut.{inner[output.name].lower()})={(1 - level) * corner.vdd:g}"
+                  for output, level in zip(cell.outputs, outputs) if output.name in inner]
         prints += [f"let leak{at} = -{corner.vdd:g} * i(v.x{at}.vvdd)", f"print leak{at}"]
         prints += [f"let out{at}_{k} = v(x{at}.{output.name.lower()})" for k, output in enumerate(cell.outputs)]
         prints += [f"print out{at}_{k}" for k in range(len(cell.outputs))]

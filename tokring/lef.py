@@ -20,8 +20,12 @@ from tokring.layout import GRID, LAYERS, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH
 
 SITE_NAME = "CoreSite"
 
-# Metal1 enclosure of Via1, in both orientations
-LANDINGS = ((0.29, 0.21), (0.21, 0.29))
+# Metal1 and Metal2 enclosures of Via1, in both orientations (the platform's
+# Via1_XX to Via1_YY), and the Metal2 space that a Metal2 enclosure keeps from
+# the cell's own Metal2
+LANDINGS    = ((0.29, 0.21), (0.21, 0.29))
+PADS        = ((0.29, 0.20), (0.20, 0.29))
+METAL2_SPACE = 0.21
 
 DIRECTIONS = {
     "A":    "INPUT",
@@ -111,11 +115,13 @@ def fitting_rows(metal, left, right, bottom, top):
     return rows
 
 
-def access_points(metal, sites, site, grid, landings):
-    """Track positions (dbu) where a Via1 landing fits inside metal."""
+def access_points(metal, sites, site, grid, landings, blocking=None, pads=(), space=0):
+    """Track positions (dbu) where a Via1 fits: its Metal1 landing inside metal and,
+    where the cell has Metal2 of its own, one of its Metal2 pads at least space from it."""
     if metal.is_empty():
         return []
     frame = metal.bbox()
+    blockers = rectangles(blocking) if blocking is not None and not blocking.is_empty() else []
     points = []
     for track in range(1, sites):
         x = track * site
@@ -123,10 +129,28 @@ def access_points(metal, sites, site, grid, landings):
             rows = fitting_rows(metal, x - width // 2, x + width // 2,
                                 frame.bottom - height, frame.top + height)
             half = height // 2
-            if any(holds_grid_point(low + half, high - half, grid) for low, high in rows):
+            centres = [(low + half, high - half) for low, high in rows]
+            if blockers:
+                centres = [part for pad in pads for span in centres
+                           for part in clear_spans(span, x, pad, blockers, space)]
+            if any(holds_grid_point(low, high, grid) for low, high in centres):
                 points.append(x)
                 break
     return points
+
+
+def clear_spans(span, x, pad, blockers, space):
+    """Parts of a span of pad centres at x whose pad keeps space from every blocker."""
+    width, height = pad
+    spans = [span]
+    for box in blockers:
+        # a pad that only meets a blocker at the spacing is legal
+        if x + width // 2 <= box.left - space or x - width // 2 >= box.right + space:
+            continue
+        below, above = box.bottom - space - height // 2, box.top + space + height // 2
+        spans = [part for low, high in spans
+                 for part in ((low, min(high, below)), (max(low, above), high)) if part[0] <= part[1]]
+    return spans
 
 
 def holds_grid_point(low, high, grid):
@@ -295,6 +319,8 @@ def build_macro(gds, name, ports=None, directions=None):
     rail = to_dbu(RAIL_WIDTH / 2, dbu, where, "half the rail width")
     landings = [(to_dbu(w, dbu, where, "the Via1 landing"), to_dbu(h, dbu, where, "the Via1 landing"))
                 for w, h in LANDINGS]
+    pads = [(to_dbu(w, dbu, where, "the Via1 pad"), to_dbu(h, dbu, where, "the Via1 pad")) for w, h in PADS]
+    space = to_dbu(METAL2_SPACE, dbu, where, "the Metal2 space")
     width, height = outline(cell, layer_index, dbu, where)
 
     # ports against labels
@@ -326,7 +352,8 @@ def build_macro(gds, name, ports=None, directions=None):
         if port in SUPPLIES:
             check_supply(port, pin.metal, width, height, rail, where)
         else:
-            pin.access = access_points(pin.metal, width // site, site, grid, landings)
+            pin.access = access_points(pin.metal, width // site, site, grid, landings,
+                                       layers["Metal2"], pads, space)
             if len(pin.access) < 2:
                 raise LefError(f"{where}: pin {port} has {len(pin.access)} access points "
                                f"on the {SITE_WIDTH} um track grid, at least 2 are needed")

@@ -19,7 +19,7 @@ REPORTS  = ROOT / "benches" / "sizing"
 
 VDD            = 1.2
 WSET_NM        = range(480, 961, 60)
-WRESET_NM      = range(300, 961, 60)
+WRESET_NM      = range(300, 721, 60)
 MISMATCH_LIMIT = 0.30
 TIE_MARGIN     = 0.02
 CHECK_LIMIT    = 0.02
@@ -249,7 +249,8 @@ def run_deck(folder, cell, netlist_text, label, check=False):
         probes = " ".join(f"v({prefix}_{pin.lower()})" for pin in cell.inputs)
         deck, count = re.subn(r"^\.tran\s+\S+\s+(\S+)\s+(\S+)\s+\S+",
                               rf".tran {step_ps}p \1 \2 {step_ps}p", deck, flags=re.MULTILINE)
-        deck, ends = re.subn(r"^\.end\s*$", f".print tran {probes} v({prefix}_y)\n.end",
+        # A wide page keeps every column of the table in one block.
+        deck, ends = re.subn(r"^\.end\s*$", f".width out=256\n.print tran {probes} v({prefix}_y)\n.end",
                              deck, flags=re.MULTILINE)
         if count != 1 or ends != 1:
             raise SizingError(f"{cell.name}: the balance deck has no single .tran and .end line")

@@ -13,7 +13,7 @@ export SDC_FILE      = $(DESIGN_DIR)/nclp_demo.sdc
 export PDN_TCL       = $(DESIGN_DIR)/pdn.tcl
 
 # Leaves beside the kit's cells
-NCLP_CELLS = nclp_th22_1
+NCLP_CELLS = nclp_th12_1 nclp_th22_1 nclp_th23_1 nclp_th34w2_1 nclp_th44_1
 
 export ADDITIONAL_LEFS     = $(NCLP_CELLS:%=$(TOKRING_ROOT)/lef/%.lef)
 export ADDITIONAL_TYP_LIBS = $(TOKRING_ROOT)/lib/tokring_nclp_typ_1p20V_25C.lib
@@ -21,8 +21,8 @@ export ADDITIONAL_GDS      = $(NCLP_CELLS:%=$(TOKRING_ROOT)/build/gds/%.gds)
 
 # Floorplan
 # The ring sits between core and die, so the die is 19.68 um larger on each side.
-export DIE_AREA  = 0 0 140.16 141.12
-export CORE_AREA = 19.68 18.9 120.48 120.96
+export DIE_AREA  = 0 0 200.64 201.6
+export CORE_AREA = 19.68 18.9 180.96 181.44
 
 export PLACE_DENSITY = 0.35
 

@@ -11,11 +11,15 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 
 # Ports
 set_input_delay  [expr 0.2 * $clk_period] -clock clk [get_ports rst_n]
-set_output_delay [expr 0.2 * $clk_period] -clock clk [get_ports {count* issued*}]
-set_load 0.01 [get_ports {count* issued*}]
+set_output_delay [expr 0.2 * $clk_period] -clock clk [get_ports {count* issued* adds* add_errors*}]
+set_load 0.01 [get_ports {count* issued* adds* add_errors*}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
 # The handshake has no clock, so every TH22 acknowledge arc is disabled and the paths into the first synchroniser flops are false.
 set_disable_timing -from B -to Y [get_lib_cells */nclp_th22_1]
 set_false_path -to [get_pins {ack_sync1/D rin_sync1/D}]
+
+# The adder's completion is synchronised in the same way. Its paths from the
+# source flops through the leaves to the sink flops stay timed.
+set_false_path -to [get_pins done_sync1/D]

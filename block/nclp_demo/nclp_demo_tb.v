@@ -10,14 +10,17 @@ module nclp_demo_tb;
     reg         rst_n = 1'b0;
     wire [15:0] count;
     wire [15:0] issued;
+    wire [15:0] adds;
+    wire [7:0]  add_errors;
     integer     cycles;
     integer     reset_cycles;
     integer     period_ps;
     integer     cycle;
-    reg  [31:0] last;
+    reg  [55:0] last;
     real        half_ns;
 
-    nclp_demo dut (.clk(clk), .rst_n(rst_n), .count(count), .issued(issued));
+    nclp_demo dut (.clk(clk), .rst_n(rst_n), .count(count), .issued(issued), .adds(adds),
+                   .add_errors(add_errors));
 
     initial begin
         if (!$value$plusargs("cycles=%d", cycles))
@@ -37,16 +40,16 @@ module nclp_demo_tb;
         repeat (reset_cycles) @(posedge clk);
         @(negedge clk) rst_n = 1'b1;
 
-        last = 32'd0;
+        last = 56'd0;
         for (cycle = 1; cycle <= cycles; cycle = cycle + 1) begin
             @(negedge clk);
-            if ({count, issued} !== last) begin
-                $display("change %0d %0d %0d", cycle, count, issued);
-                last = {count, issued};
+            if ({count, issued, adds, add_errors} !== last) begin
+                $display("change %0d %0d %0d %0d %0d", cycle, count, issued, adds, add_errors);
+                last = {count, issued, adds, add_errors};
             end
         end
-        $display("nclp_demo count=%0d issued=%0d cycles=%0d reset=%0d",
-                 count, issued, cycles, reset_cycles);
+        $display("nclp_demo count=%0d issued=%0d adds=%0d add_errors=%0d cycles=%0d reset=%0d",
+                 count, issued, adds, add_errors, cycles, reset_cycles);
         $finish;
     end
 

@@ -68,10 +68,20 @@ foreach line [split $report "\n"] {
 puts $out "loop_cuts $cuts"
 
 # Timed paths through the handshake, which must be none
-set gates [get_cells -filter "ref_name =~ nclp_*" *]
+set gates [get_cells -filter "ref_name == nclp_th22_1" *]
 set paths [find_timing_paths -through [get_pins -of_objects $gates] -path_delay min_max \
     -group_path_count 1000 -endpoint_path_count 1000 -unique_paths_to_endpoint]
 puts $out "handshake_paths [llength $paths]"
+
+# Timed paths through the adder's carry and sum leaves, which must be some
+set leaves [concat [get_cells -filter "ref_name == nclp_th23_1" *] \
+    [get_cells -filter "ref_name == nclp_th34w2_1" *]]
+set paths {}
+if {[llength $leaves] > 0} {
+    set paths [find_timing_paths -through [get_pins -of_objects $leaves] -path_delay max \
+        -group_path_count 1000 -endpoint_path_count 1000 -unique_paths_to_endpoint]
+}
+puts $out "adder_paths [llength $paths]"
 
 # Unconstrained endpoints
 set scratch [file join [file dirname $::env(SUMMARY)] check_setup.txt]

@@ -1,0 +1,313 @@
+# ------------------------------------------------------------------
+# nclp_th34w2_1.py    Layout of the NCL+ weighted gate TH34W2
+# ------------------------------------------------------------------
+
+import math
+import sys
+
+from tokring.layout import (CONT, METAL_END, METAL_WIDTH, SITE_WIDTH, Cell,
+                            Gate, Node, Strip, pmos_implant,
+                            place_together, poly_contact, snap, template)
+
+NAME = "nclp_th34w2_1"
+
+# device widths, from the sizing sweep
+W_RESET = 0.48
+W_SET   = 0.90
+W_HOLD  = 0.15
+W_INV_N = 0.74
+W_INV_P = 1.12
+
+# strip edges
+NMOS_EDGE = 0.48
+PMOS_EDGE = 3.30
+
+# Metal1 channel tracks: (bottom, top)
+D_LINE = (0.92, 1.08)
+C_LINE = (1.26, 1.42)
+B_LINE = (1.60, 1.76)
+A_LINE = (1.94, 2.10)
+Y_LINE = (2.28, 2.50)
+
+# widened pin stretches
+D_WIDE = (0.87, 1.08)
+C_WIDE = (1.21, 1.42)
+B_WIDE = (1.60, 1.81)
+A_WIDE = (1.94, 2.22)
+
+# Metal2 tracks, by centre
+M_TRACK  = 0.57
+NH_TRACK = 0.98
+ZN_TRACK = 1.70
+
+D_PAD_Y  = 1.34
+ZN_PAD_Y = 1.70
+
+POLY_CONT_ACTIV_SPACE = 0.14    # Cnt.e
+
+SIDE_MARGIN  = 0.18
+STRIP_SPACE  = 0.21
+METAL_SPACE  = 0.18
+PAD          = 0.30
+PAD_SPACE    = 0.17      # extra length between side strip gates, for their pads
+ZN_VIA_SHIFT = 0.07
+HOLD_SHIFT   = -0.06
+IMPLANT_LOW  = 1.80
+IMPLANT_HIGH = 3.60
+
+# Via1 and its landings
+VIA        = 0.19
+VIA_END    = 0.05      # V1.c1 and M2 end cap
+M2_WIDTH   = 0.20
+M2_SPACE   = 0.21
+LANDING    = (0.28, 0.34)
+
+
+def centre(line):
+    return snap((line[0] + line[1]) / 2)
+
+
+def contacts(width):
+    return 1 if width < 0.64 else 2
+
+
+# ------------------------------------------------------------------
+# Via1 and Metal2
+# ------------------------------------------------------------------
+
+def via(cell, x, y):
+    """Via1 on a Metal1 landing that alone meets the Metal1 area rule."""
+    half = VIA / 2
+    cell.box("Via1", x - half, y - half, x + half, y + half)
+    cell.box("Metal1", x - LANDING[0] / 2, y - LANDING[1] / 2, x + LANDING[0] / 2, y + LANDING[1] / 2)
+
+
+def metal2_across(cell, x1, x2, y):
+    """Horizontal Metal2 between two via centres, capped past each."""
+    reach = VIA / 2 + VIA_END
+    left, right = sorted((x1, x2))
+    cell.box("Metal2", left - reach, y - M2_WIDTH / 2, right + reach, y + M2_WIDTH / 2)
+
+
+def metal2_down(cell, x, y1, y2):
+    """Vertical Metal2 between two via centres, capped past each."""
+    reach = VIA / 2 + VIA_END
+    low, high = sorted((y1, y2))
+    cell.box("Metal2", x - M2_WIDTH / 2, low - reach, x + M2_WIDTH / 2, high + reach)
+
+
+# ------------------------------------------------------------------
+# Strips
+# ------------------------------------------------------------------
+
+def strips():
+    """Main strips: inverter, reset against set, hold Y, holds; side strips: series B C D."""
+    hold = dict(shift=HOLD_SHIFT)
+    main_n = Strip("main nmos", [
+        Node("Y", contacts=2), Gate("ZN", W_INV_N),
+        Node("VSS", contacts=2), Gate("D", W_RESET),
+        Node("ns3", contacts=0), Gate("C", W_RESET),
+        Node("ns2", contacts=0), Gate("B", W_RESET),
+        Node("ns1", contacts=0), Gate("A", W_RESET),
+        Node("ZN", **hold), Gate("Y", W_HOLD),
+        Node("nh1", **hold), Gate("A", W_HOLD),
+        Node("nh2", **hold), Gate("B", W_HOLD),
+        Node("VSS", **hold), Gate("C", W_HOLD),
+        Node("nh2", **hold), Gate("D", W_HOLD),
+        Node("VSS", **hold)], NMOS_EDGE, +1)
+    main_p = Strip("main pmos", [
+        Node("Y", contacts=3), Gate("ZN", W_INV_P),
+        Node("VDD", contacts=2), Gate("D", W_SET),
+        Node("ps1", contacts=contacts(W_SET)), Gate("C", W_SET),
+        Node("VDD", contacts=contacts(W_SET)), Gate("B", W_SET),
+        Node("ps1", contacts=contacts(W_SET)), Gate("A", W_SET),
+        Node("ZN", contacts=contacts(W_SET)), Gate("Y", W_HOLD),
+        Node("ph"), Gate("A", W_HOLD),
+        Node("VDD"), Gate("B", W_HOLD),
+        Node("ph"), Gate("C", W_HOLD),
+        Node("VDD"), Gate("D", W_HOLD),
+        Node("ph")], PMOS_EDGE, -1)
+    side_n = Strip("side nmos", [
+        Node("nh2", **hold), Gate("D", W_HOLD),
+        Node("nh4", contacts=0, extra=PAD_SPACE), Gate("C", W_HOLD),
+        Node("nh3", contacts=0, extra=PAD_SPACE), Gate("B", W_HOLD),
+        Node("nh1", **hold)], NMOS_EDGE, +1)
+    side_p = Strip("side pmos", [
+        Node("ZN", contacts=contacts(W_SET)), Gate("D", W_SET),
+        Node("ps3", contacts=0, extra=PAD_SPACE), Gate("C", W_SET),
+        Node("ps2", contacts=0, extra=PAD_SPACE), Gate("B", W_SET),
+        Node("VDD", contacts=contacts(W_SET))], PMOS_EDGE, -1)
+    return main_n, main_p, side_n, side_p
+
+
+def grid_span(left, right, landing=0.29):
+    """Extend right so that two Via1 landings on the 0.48 um grid fit from left."""
+    first = -(-(left + landing / 2) // SITE_WIDTH)
+    return snap(max(right, (first + 1) * SITE_WIDTH + landing / 2 + 0.005))
+
+
+def check_widths():
+    """Refuse stack widths whose Activ would reach the lowest or highest input pad."""
+    reset_top = NMOS_EDGE + W_RESET
+    set_bottom = PMOS_EDGE - W_SET
+    if D_PAD_Y - CONT / 2 - reset_top < POLY_CONT_ACTIV_SPACE - 1e-9:
+        raise ValueError(f"{NAME}: W_RESET {W_RESET} leaves the D pad too near the reset Activ")
+    if set_bottom - (centre(A_LINE) + CONT / 2) < POLY_CONT_ACTIV_SPACE - 1e-9:
+        raise ValueError(f"{NAME}: W_SET {W_SET} leaves the A pad too near the set Activ")
+
+
+def draw(path):
+    check_widths()
+    main_n, main_p, side_n, side_p = strips()
+    x = place_together(SIDE_MARGIN, main_n, main_p)
+    end = place_together(x + STRIP_SPACE, side_n, side_p)
+
+    half = METAL_WIDTH / 2
+    reach = CONT / 2 + METAL_END
+    gates = main_n.gates
+    inverter, stack_d, stack_c, stack_b, stack_a, hold_y, hold_a, hold_b, hold_c, hold_d = gates
+    side_d, side_c, side_b = side_n.gates
+
+    # pads on the stack and the hold Y gate overhang towards the right
+    overhung = [id(gate) for gate in (stack_d, stack_c, stack_b, stack_a, hold_y)]
+
+    def pad_at(gate):
+        return snap(gate.left + PAD / 2) if id(gate) in overhung else gate.centre
+
+    y_end = pad_at(hold_y) + reach
+    a_start = snap(y_end + METAL_SPACE)
+    a_end = grid_span(a_start, pad_at(hold_a) + reach)
+    # The B pin stretch starts past the ZN riser, clear of Metal2.
+    b_start = snap(max(a_end + METAL_SPACE, side_p.nodes[0].x + M2_WIDTH / 2 + M2_SPACE))
+    d_end = pad_at(side_d) + reach
+    c_start = snap(d_end + METAL_SPACE)
+    right_metal = max(grid_span(b_start, pad_at(side_b) + reach),
+                      grid_span(c_start, pad_at(side_c) + reach), end)
+    sites = math.ceil(round((right_metal + SIDE_MARGIN) / SITE_WIDTH, 6))
+    cell = Cell(NAME, sites)
+    template(cell)
+
+    for strip in (main_n, main_p, side_n, side_p):
+        strip.draw(cell)
+    pmos_implant(cell, IMPLANT_LOW, IMPLANT_HIGH)
+
+    # gate columns join the NMOS and PMOS gates
+    for lower, upper in zip(main_n.gates + side_n.gates, main_p.gates + side_p.gates):
+        cell.box("GatPoly", lower.left, NMOS_EDGE + lower.width, lower.right, PMOS_EDGE - upper.width)
+
+    (out_n, inv_vss, _, _, _, zn_n, nh_left, m_left, hold_vss1, m_right, hold_vss2) = main_n.nodes
+    (out_p, inv_vdd, ps_left, stack_vdd, ps_right, zn_p, ph_left, hold_vdd1, ph_mid,
+     hold_vdd2, ph_right) = main_p.nodes
+    m_side, _, _, nh_side = side_n.nodes
+    zn_side, _, _, side_vdd = side_p.nodes
+
+    # ------------------------------------------------------------------
+    # Supplies
+    # ------------------------------------------------------------------
+
+    for node in (inv_vss, hold_vss1, hold_vss2):
+        cell.box("Metal1", node.x - half, 0, node.x + half, node.centres[0])
+    for node in (inv_vdd, stack_vdd, hold_vdd1, hold_vdd2, side_vdd):
+        cell.box("Metal1", node.x - half, node.centres[-1], node.x + half, cell.height)
+
+    # ------------------------------------------------------------------
+    # Internal nodes on Metal2
+    # ------------------------------------------------------------------
+
+    # ps1 and ph along the PMOS contacts
+    top = ps_left.centres[-1]
+    for node in (ps_left, ps_right):
+        via(cell, node.x, top)
+    metal2_across(cell, ps_left.x, ps_right.x, top)
+    top = ph_left.centres[-1]
+    for node in (ph_left, ph_mid, ph_right):
+        via(cell, node.x, top)
+    metal2_across(cell, ph_left.x, ph_right.x, top)
+
+    # nh2 along the NMOS contacts
+    for node in (m_left, m_right, m_side):
+        via(cell, node.x, node.centres[0])
+    metal2_across(cell, m_left.x, m_side.x, M_TRACK)
+
+    # nh1 rises on the left, runs above nh2 and drops back once past it.
+    # The low run keeps the Metal2 under the C pin stretch clear for a Via1.
+    for node in (nh_left, nh_side):
+        via(cell, node.x, node.centres[0])
+    metal2_down(cell, nh_left.x, nh_left.centres[0], NH_TRACK)
+    drop_x = snap(m_side.x + VIA / 2 + VIA_END + M2_SPACE + M2_WIDTH / 2)
+    wire = M2_WIDTH / 2
+    cell.box("Metal2", nh_left.x - wire, NH_TRACK - wire, drop_x + wire, NH_TRACK + wire)
+    cell.box("Metal2", drop_x - wire, M_TRACK - wire, drop_x + wire, NH_TRACK + wire)
+    cell.box("Metal2", drop_x - wire, M_TRACK - wire, nh_side.x + VIA / 2 + VIA_END, M_TRACK + wire)
+
+    # ZN: inverter gate, both drains of the main strips, side PMOS drain.
+    # The gate's via sits right of its contact to keep the landing off the Y drain.
+    zn_pad_x = snap(inverter.left + PAD / 2)
+    zn_via_x = snap(zn_pad_x + ZN_VIA_SHIFT)
+    poly_contact(cell, zn_pad_x, ZN_PAD_Y)
+    cell.box("Metal1", zn_pad_x - half, ZN_PAD_Y - reach, zn_via_x, ZN_PAD_Y + reach)
+    via(cell, zn_via_x, ZN_PAD_Y)
+    via(cell, zn_n.x, zn_n.centres[0])
+    via(cell, zn_p.x, zn_p.centres[-1])
+    via(cell, zn_side.x, zn_side.centres[-1])
+    metal2_down(cell, zn_n.x, zn_n.centres[0], ZN_TRACK)
+    metal2_down(cell, zn_p.x, ZN_TRACK, zn_p.centres[-1])
+    metal2_down(cell, zn_side.x, ZN_TRACK, zn_side.centres[-1])
+    metal2_across(cell, zn_via_x, zn_side.x, ZN_TRACK)
+
+    # ------------------------------------------------------------------
+    # Output Y: inverter drains, hold gate
+    # ------------------------------------------------------------------
+
+    cell.box("Metal1", out_n.x - half, out_n.centres[0] - METAL_END,
+             out_n.x + half, out_p.centres[-1] + METAL_END)
+    poly_contact(cell, pad_at(hold_y), centre(Y_LINE))
+    y_pin = cell.box("Metal1", out_n.x - half, Y_LINE[0], y_end, Y_LINE[1])
+
+    # ------------------------------------------------------------------
+    # Inputs
+    # ------------------------------------------------------------------
+
+    def pad(gate, y):
+        poly_contact(cell, pad_at(gate), y)
+
+    # D: jog up to its stack pad, which clears the reset Activ
+    pad(stack_d, D_PAD_Y)
+    cell.box("Metal1", pad_at(stack_d) - half, D_LINE[0], pad_at(stack_d) + half, D_PAD_Y + reach)
+    for gate in (hold_d, side_d):
+        pad(gate, centre(D_LINE))
+    cell.box("Metal1", pad_at(stack_d) - half, D_LINE[0], d_end, D_LINE[1])
+    d_end_wide = snap(zn_n.x - LANDING[0] / 2 - METAL_SPACE)
+    d_pin = cell.box("Metal1", pad_at(stack_d) - half, D_WIDE[0], d_end_wide, D_WIDE[1])
+
+    for gate in (stack_c, hold_c, side_c):
+        pad(gate, centre(C_LINE))
+    cell.box("Metal1", pad_at(stack_c) - reach, C_LINE[0], right_metal, C_LINE[1])
+    c_pin = cell.box("Metal1", c_start, C_WIDE[0], right_metal, C_WIDE[1])
+
+    for gate in (stack_b, hold_b, side_b):
+        pad(gate, centre(B_LINE))
+    cell.box("Metal1", pad_at(stack_b) - reach, B_LINE[0], right_metal, B_LINE[1])
+    b_pin = cell.box("Metal1", b_start, B_WIDE[0], right_metal, B_WIDE[1])
+
+    for gate in (stack_a, hold_a):
+        pad(gate, centre(A_LINE))
+    cell.box("Metal1", pad_at(stack_a) - reach, A_LINE[0], a_end, A_LINE[1])
+    a_pin = cell.box("Metal1", a_start, A_WIDE[0], a_end, A_WIDE[1])
+
+    # ------------------------------------------------------------------
+    # Pins
+    # ------------------------------------------------------------------
+
+    for net, box in (("A", a_pin), ("B", b_pin), ("C", c_pin), ("D", d_pin), ("Y", y_pin)):
+        cell.box("Metal1.pin", *box)
+        cell.label(net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+    cell.save(path)
+    return cell
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(f"usage: {sys.argv[0]} OUT.gds")
+    draw(sys.argv[1])

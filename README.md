@@ -17,13 +17,15 @@ the project's answers is in doc/design_review.rst.
 
 ## Status
 
-The first cell, nclp_th22_1 (the C-element), is drawn, matched, extracted and
-characterised at typ_1p20V_25C and slow_1p08V_125C, with its LEF, Liberty and
-Verilog views. The block nclp_demo, in its first form, places and routes it
-in a Muller pipeline with a clocked source and sink of kit gates. The other
-leaves, the adder macro nclp_add4, the final form of nclp_demo and the studies
-are not built yet. Each of them has a row in signoff/pending, which is the one
-list of what is not met.
+The five combinational leaves are drawn, matched, extracted and characterised
+at typ_1p20V_25C and slow_1p08V_125C, with their LEF, Liberty and Verilog
+views: nclp_th12_1, nclp_th22_1 (the C-element), nclp_th23_1, nclp_th34w2_1
+and nclp_th44_1. The block nclp_demo places and routes all of them beside a
+clocked environment of kit gates: a Muller pipeline of TH22 gates and a 3-bit
+dual-rail adder with its completion. The register bits, the adder macro
+nclp_add4, the final form of nclp_demo and the studies are not built yet. Each
+of them has a row in signoff/pending, which is the one list of what is not
+met.
 
 ## Commands
 
@@ -41,10 +43,12 @@ a Python model of the handshake (build/demo/nclp_demo.txt). `make picture`
 redraws doc/nclp_demo.png from the block's final GDS.
 `make views` copies the built LEF, Liberty and Verilog files to lef/, lib/ and
 verilog/, where they are committed. `make figures` rewrites the datasheet's
-timing and power figures (benches/figures/th22_figures.txt) from lib/.
+timing and power figures (benches/figures/leaves.txt) from lib/.
 `make sizing` reruns the ngspice sweep that sized the set and reset networks
-(about two minutes); it is not part of CI. The balance bench, which holds the
-extracted cell's DATA and spacer delays within 30% of each other, runs inside
+of every leaf (a few minutes); it is not part of CI. `make` writes two bench
+decks from the function table into build/benches: the balance bench, which
+holds each extracted leaf's DATA and spacer delays within 30% of each other,
+and the hold bench, which holds every hold state for 20 us. Both run inside
 `signoff run`.
 CI runs `.ci/run` on a clean clone.
 
@@ -59,7 +63,7 @@ them all.
 |---|---|
 | xschem 3.4 | schematics and their netlists |
 | KLayout 0.30 | layouts (klayout.db) and the kit's design-time LVS deck |
-| ngspice 45 | sizing, characterisation and the energy bench |
+| ngspice 45 | sizing, characterisation, and the balance, hold and energy benches |
 | Icarus Verilog, OpenSTA and Yosys | tests of the Verilog and Liberty writers, and the functional run of nclp_demo |
 | OpenROAD and OpenROAD-flow-scripts | placement and routing of nclp_demo |
 | Magic and netgen | used by `signoff` for extraction and LVS |
@@ -83,7 +87,7 @@ from it by more than the arcs check allows.
 | cells/functions.txt | function table of every leaf, read by the characteriser and both writers |
 | block/nclp_demo/ | top Verilog, SDC, flow configuration, PDN script and testbench of nclp_demo |
 | tokring/ | Python package: layout helpers, LEF writer, characteriser, Liberty and Verilog writers, handshake model and block summary |
-| benches/ | ngspice decks and their drivers (sizing sweep, balance and energy benches, datasheet figures) |
+| benches/ | the sizing sweep and its reports, the energy bench and the datasheet figures |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | nclp.toml, the locked nclp.limits.toml, and pending |
 | tests/ | pytest tests, tests/cases/ (inputs written here), tests/faults/ (deliberate test bugs) |
