@@ -329,8 +329,8 @@ left out.
 
 The figures below are read from the committed Liberty files (lib/) at an input
 slew of 18.6 ps and a load of 10 fF, interpolated linearly between grid points.
-They were written by benches/figures/th22_figures.py into
-benches/figures/th22_figures.txt, from the Liberty that ``make`` built on this
+They were written by benches/figures/leaves.py into
+benches/figures/leaves.txt, from the Liberty that ``make`` built on this
 commit. The DATA delay is that of Y falling and the spacer delay that of Y
 rising, each from the input that arrives last, which is A at both edges. The
 energy of a cycle is one DATA and one spacer edge from A, the load's
@@ -374,7 +374,7 @@ estimate until the comparison study of the architecture (its Section 9.3) simula
 circuit with its wiring. They are summed from the kit's own Liberty at the same
 slew and load, stage by stage: each first gate is loaded by the a21o_1 pin
 that it drives, and the a21o_1 by 10 fF plus its own A1 pin. They come from the
-same run of benches/figures/th22_figures.py.
+same run of benches/figures/leaves.py.
 
 .. list-table::
    :header-rows: 1
@@ -961,7 +961,12 @@ A cut of the hold1 NMOS (the one gated by Y) is seen by the bench. With Y = 1
 held, the set PMOS out-leaks the reset stack at the slow corner, so ZN rises and
 Y falls within microseconds, well inside the 20 us hold. The planted fault
 hold1_cut_th23 cuts that device in the schematic and the layout of nclp_th23_1,
-and spec row hold fails on it. In signoff's run of that fault the worst deviation was 100.0% of VDD at the slow corner, where Y reached the other rail, and 0.029% at the typical corner.
+and spec row hold fails on it. In signoff's run of that fault, Y fell the
+whole way from 1.08 V to 0 V (100.0% of VDD) in each of the three Y = 1 hold
+states at the slow corner, crossing half VDD 4.0 us to 5.0 us into the hold.
+At the typical corner it moved by 0.029% of VDD (0.35 mV) within the 20 us.
+The crossing times come from a second ngspice run of the fault's slow-corner
+deck with a WHEN measurement added for each of those states.
 
 A cut of the hold0 PMOS is a blind spot of the bench. With Y = 0 held, leakage
 already holds ZN at the level that the hold0 PMOS would hold, so no hold time
@@ -1356,47 +1361,70 @@ same delay with the completion intact only slows the adder.
 12. Budgets
 ===========
 
-CI must finish within 60 minutes on two cores. The times below are from clean
-clones restricted to two cores with ``taskset -c 0,1``. The first four rows
-were timed at the step that added the characteriser, and those steps have not
-changed since. The rest were timed at the step that added nclp_demo, each on
-its own in one clone, and the whole of ``.ci/run`` in another.
+CI must finish within 60 minutes on two cores. The figures below come from one
+run of ``.ci/run`` on a clean clone of the commit that added the leaves of
+Sections 5 to 8, restricted to two cores with ``taskset -c 0,1``. It took
+22 min 1 s in all. The steps overlap, because ``make -j2`` starts the flow of
+nclp_demo beside the characterisation, so the rows below do not add up to the
+total.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Wall time
-   * - Set-up (virtual environment, klayout, numpy and pytest from PyPI)
-     - 14 s
-   * - Netlist, layout, design-time LVS, LEF and extraction of nclp_th22_1
-     - 6 s
-   * - Characterisation of nclp_th22_1 at two corners
-     - 24 s
-   * - Liberty and Verilog writers
-     - 0.5 s
+     - Time in that run
+   * - Characterisation of the five leaves at two corners
+     - 898 core-s (15.0 core-minutes)
    * - nclp_demo through OpenROAD-flow-scripts
-     - 226 s
-   * - nclp_demo summary and Icarus run of 270,000 cycles
-     - 16 s
-   * - pytest (501 tests)
-     - 16 s
+     - 423 s of wall time
+   * - pytest (628 tests and one expected failure)
+     - 34 s of wall time
    * - ``signoff run signoff/nclp.toml``
-     - 78 s
+     - about 340 s of wall time, from the times of its output files
    * - ``.ci/run`` as a whole
-     - 363 s
+     - 1321 s
 
-Within ``.ci/run`` the flow took 241 s, because it shares the two cores with
-the characterisation. Global routing (70 s, most of it pin access) and detailed
-routing (85 s) take most of the flow. ``make block`` used 365 core-s of user
-time, within the 12 core-minutes of the plan, and the routed check takes 67 s
-of ``signoff run``.
+Within ``signoff run`` the longest checks were arcs (253 s), routed (228 s),
+logic (221 s), spec (206 s), drc (150 s) and faults (91 s), most of them side
+by side. On six cores the whole of ``make test`` took 10 min 19 s, and the
+flow alone 266 s. The flow takes longer than in the block's first form
+(226 s on two cores alone), because its core grew to 161 um for the adder's
+flip-flops.
 
-A characterisation point is one grid point of one transient, which carries the
-DATA and the spacer arc of one input. In that run a point cost 0.23 core-s at
-typ_1p20V_25C and 0.22 core-s at slow_1p08V_125C (22.7 and 22.0 core-s for
-98 points each, with the leakage run). Once its side states are chosen, each
-pair of an input and an output it moves takes one such series of 49 points a
-corner. The seven leaves of the plan have about 30 such pairs, so at this cost
-the library would take about 12 core-minutes, within the 16 of the plan, plus
-two points for each further side state in the search.
+The characterisation of each leaf is given below, in core-seconds for both
+corners together. A point is one grid point of one transient, which carries
+the DATA and the spacer arc of one input, and the points of the multi-input
+leaves cost more because each transient first walks the other inputs into
+the side state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Table points
+     - Core-seconds
+     - Core-seconds a point
+   * - nclp_th12_1
+     - 196
+     - 26.8
+     - 0.14
+   * - nclp_th22_1
+     - 196
+     - 58.1
+     - 0.30
+   * - nclp_th23_1
+     - 318
+     - 146.7
+     - 0.46
+   * - nclp_th34w2_1
+     - 440
+     - 352.4
+     - 0.80
+   * - nclp_th44_1
+     - 392
+     - 314.2
+     - 0.80
+
+The five leaves take 15.0 of the 16 core-minutes that the plan gives to the
+characterisation of all seven, so the register bits of the next step will
+take the library past that line. Their cost will be measured with them.

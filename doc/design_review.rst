@@ -72,16 +72,18 @@ order of work, the row says so, and signoff/pending holds a row for the part.
        level. A cut hold1 NMOS flips Y only after microseconds.
      - The planted fault cuts the hold1 NMOS of nclp_th23_1, the hold bench
        holds each state for 20 us, and the hold0 cut is a written blind spot.
-     - Fault entry caught by spec row hold at the slow corner. Comes with
-       step 4, pending ``plan:fault:hold1_cut_th23`` and ``plan:bench:hold``.
+     - ``signoff run``, check faults: the fault entry hold1_cut_th23 (a patch,
+       tests/faults/hold1_cut_th23.patch) fails spec row hold, with Y at the
+       other rail 4 us to 5 us into each Y = 1 hold state at the slow corner.
    * - R7
      - serious
      - signoff counts a failed fault build as no catch, and a full build
        stops in the characteriser or reruns the router.
      - Each fault rebuilds only what its patch touches and never runs the
        characteriser or the router.
-     - ``signoff run``, check faults. The one fault of this step, the stale
-       LEF below, has no build at all. The cell faults come with step 4.
+     - ``signoff run``, check faults. The cell faults hold1_cut_th23 and
+       weight_swap_th34w2 rebuild only their cell's netlist and GDS
+       (``make -o .venv/ready`` with those two targets), and both are caught.
    * - R8
      - serious
      - The comparison rows were stretch rows, and the kit-gate versions sat in
@@ -97,8 +99,8 @@ order of work, the row says so, and signoff/pending holds a row for the part.
      - One transient gives both arcs of an input, the slowest side state is
        chosen at two grid points, arcs are counted from the statetables, and
        the budget uses 0.3 s a point.
-     - Core-seconds per point, recorded. Comes with step 2, pending
-       ``plan:view:liberty``.
+     - Core-seconds per point and per leaf, recorded in the datasheet's
+       budget section for the five leaves of step 4.
    * - R10
      - serious
      - The platform's macro halo of 40 um makes the 37.8 um macro need

@@ -53,9 +53,35 @@ METAL_END       = 0.05      # M1.c1
 METAL_WIDTH     = 0.16
 
 
+# Device rows of every leaf
+NMOS_EDGE     = 0.48     # NMOS gates grow up from here, 0.30 um from the tap's pSD
+PMOS_EDGE     = 3.30     # PMOS gates grow down from here, 0.30 um inside the implant
+IMPLANT_LOW   = 1.80
+IMPLANT_HIGH  = 3.60
+SIDE_MARGIN   = 0.18
+STRIP_SPACE   = 0.21
+METAL_SPACE   = 0.18
+PAD           = 0.30     # GatPoly contact pad
+JUMPER_WIDTH  = 0.16
+W_HOLD        = 0.15
+W_INV_N       = 0.74     # output inverter, the drive of sg13g2_inv_1
+W_INV_P       = 1.12
+TWO_CONTACTS  = 0.64     # least device width that takes two contacts a node
+
+
 def snap(value):
     """Round to the manufacturing grid."""
     return round(round(value / GRID) * GRID, 4)
+
+
+def line_centre(line):
+    """Centre of a channel line given as (bottom, top)."""
+    return snap((line[0] + line[1]) / 2)
+
+
+def contacts_for(width):
+    """Contacts of a node beside a device of this width."""
+    return 1 if width < TWO_CONTACTS else 2
 
 
 # ------------------------------------------------------------------

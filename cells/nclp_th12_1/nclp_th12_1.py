@@ -4,21 +4,17 @@
 
 import sys
 
-from tokring.layout import (CONT, CONT_GATE_SPACE, GATE_LENGTH, METAL_END, METAL_WIDTH,
-                            SITE_WIDTH, Cell, Gate, Node, Strip, pmos_implant,
-                            poly_contact, snap, template)
+from tokring.layout import (CONT, CONT_GATE_SPACE, GATE_LENGTH, IMPLANT_HIGH,
+                            IMPLANT_LOW, METAL_END, METAL_SPACE, METAL_WIDTH,
+                            NMOS_EDGE, PAD, PMOS_EDGE, SIDE_MARGIN, SITE_WIDTH,
+                            W_INV_N, W_INV_P, Cell, Gate, Node, Strip, contacts_for,
+                            pmos_implant, poly_contact, snap, template)
 
 NAME = "nclp_th12_1"
 
 # device widths, from the sizing sweep
 W_RESET = 0.72
 W_SET   = 0.72
-W_INV_N = 0.74
-W_INV_P = 1.12
-
-# strip edges
-NMOS_EDGE = 0.48
-PMOS_EDGE = 3.30
 
 # horizontal Metal1: (bottom, top)
 B_LINE  = (0.44, 0.73)
@@ -36,27 +32,17 @@ B_TRACKS = (0.72, 1.44)
 Y_TRACKS = (1.68, 2.40)
 LANDING  = 0.21
 
-SIDE_MARGIN  = 0.18
-METAL_SPACE  = 0.18
-PAD          = 0.30
-IMPLANT_LOW  = 1.80
-IMPLANT_HIGH = 3.60
-
-
-def contacts(width):
-    return 1 if width < 0.64 else 2
-
 
 def strips():
     """Set and reset devices, then the inverter, on one NMOS and one PMOS strip."""
     nmos = Strip("nmos", [
-        Node("ZN", contacts=contacts(W_RESET)), Gate("A", W_RESET),
+        Node("ZN", contacts=contacts_for(W_RESET)), Gate("A", W_RESET),
         Node("ns1", contacts=0), Gate("B", W_RESET),
         Node("VSS", contacts=2), Gate("ZN", W_INV_N),
         Node("Y", contacts=2)], NMOS_EDGE, +1)
     pmos = Strip("pmos", [
-        Node("VDD", contacts=contacts(W_SET)), Gate("A", W_SET),
-        Node("ZN", contacts=contacts(W_SET)), Gate("B", W_SET),
+        Node("VDD", contacts=contacts_for(W_SET)), Gate("A", W_SET),
+        Node("ZN", contacts=contacts_for(W_SET)), Gate("B", W_SET),
         Node("VDD", contacts=2), Gate("ZN", W_INV_P),
         Node("Y", contacts=3)], PMOS_EDGE, -1)
     return nmos, pmos

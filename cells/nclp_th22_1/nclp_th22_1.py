@@ -4,23 +4,18 @@
 
 import sys
 
-from tokring.layout import (CONT, CONT_GATE_SPACE, GATE_LENGTH, METAL_END,
-                            METAL_WIDTH, NARROW_CONT_SPACE, POLY_SPACE,
-                            SITE_WIDTH, Cell, Gate, Node, Strip, pmos_implant,
-                            place_together, poly_contact, snap, template)
+from tokring.layout import (CONT, CONT_GATE_SPACE, GATE_LENGTH, IMPLANT_HIGH,
+                            IMPLANT_LOW, JUMPER_WIDTH, METAL_END, METAL_WIDTH,
+                            NARROW_CONT_SPACE, NMOS_EDGE, PAD, PMOS_EDGE, POLY_SPACE,
+                            SIDE_MARGIN, SITE_WIDTH, STRIP_SPACE, W_HOLD, W_INV_N,
+                            W_INV_P, Cell, Gate, Node, Strip, line_centre,
+                            place_together, pmos_implant, poly_contact, snap, template)
 
 NAME = "nclp_th22_1"
 
 # device widths, from the sizing sweep
 W_RESET = 0.48
 W_SET   = 0.96
-W_HOLD  = 0.15
-W_INV_N = 0.74
-W_INV_P = 1.12
-
-# strip edges
-NMOS_EDGE = 0.48
-PMOS_EDGE = 3.30
 
 # channel tracks: (bottom, top) of each horizontal Metal1 line
 NH_LINE = (0.94, 1.10)
@@ -33,17 +28,6 @@ PH_LINE = (2.79, 2.95)
 ZN_PAD_Y  = 1.44       # inverter gate contact, clear of the NMOS
 JUMP_LOW  = 1.36       # ZN poly jumper, on the ZN line
 JUMP_HIGH = 2.60       # ZN poly jumper, clear of the B line
-
-SIDE_MARGIN  = 0.18
-STRIP_SPACE  = 0.21
-PAD          = 0.30
-JUMPER_WIDTH = 0.16
-IMPLANT_LOW  = 1.80
-IMPLANT_HIGH = 3.60
-
-
-def centre(line):
-    return snap((line[0] + line[1]) / 2)
 
 
 def strips():
@@ -141,7 +125,7 @@ def draw(path):
 
     hold_a, hold_b = left_n.gates[2], left_n.gates[1]
     stack_a, stack_b = right_n.gates[1], right_n.gates[2]
-    a_y, b_y = centre(A_LINE), centre(B_LINE)
+    a_y, b_y = line_centre(A_LINE), line_centre(B_LINE)
 
     poly_contact(cell, hold_a.centre, a_y)
     poly_contact(cell, hold_b.centre, b_y)
@@ -162,7 +146,7 @@ def draw(path):
     out_n, out_p = left_n.nodes[0], left_p.nodes[0]
     hold_y = right_n.gates[0]
     y_pad_x = snap(hold_y.right - PAD / 2)
-    poly_contact(cell, y_pad_x, centre(Y_LINE))
+    poly_contact(cell, y_pad_x, line_centre(Y_LINE))
     cell.box("Metal1", out_n.x - half, out_n.centres[0], out_n.x + half, out_p.centres[-1])
     y_pin = cell.box("Metal1", out_n.x - half, Y_LINE[0], y_pad_x + CONT / 2 + METAL_END, Y_LINE[1])
 

@@ -4,22 +4,17 @@
 
 import sys
 
-from tokring.layout import (ACTIV_SPACE, CONT, METAL_END, METAL_WIDTH, SITE_WIDTH,
-                            Cell, Gate, Node, Strip, pmos_implant, poly_contact,
-                            snap, template)
+from tokring.layout import (ACTIV_SPACE, CONT, IMPLANT_HIGH, IMPLANT_LOW, METAL_END,
+                            METAL_WIDTH, NMOS_EDGE, PAD, PMOS_EDGE, SIDE_MARGIN,
+                            SITE_WIDTH, W_HOLD, W_INV_N, W_INV_P, Cell, Gate, Node,
+                            Strip, contacts_for, line_centre, pmos_implant,
+                            poly_contact, snap, template)
 
 NAME = "nclp_th23_1"
 
 # device widths, from the sizing sweep
 W_RESET = 0.54
 W_SET   = 0.90
-W_HOLD  = 0.15
-W_INV_N = 0.74
-W_INV_P = 1.12
-
-# strip edges
-NMOS_EDGE = 0.48
-PMOS_EDGE = 3.30
 
 # channel tracks: (bottom, top) of each horizontal Metal1 line
 NH_LINE  = (0.84, 1.00)
@@ -47,11 +42,6 @@ ZN_SET_SHIFT = 0.36
 RAIL_SHIFT   = -0.12
 HOLD_SHIFT   = -0.10   # hold1 contacts towards the rail, under the nh line
 
-SIDE_MARGIN  = 0.18
-PAD          = 0.30
-IMPLANT_LOW  = 1.80
-IMPLANT_HIGH = 3.60
-
 # Via1 with its Metal1 landing and Metal2 cover; landings meet M1.d on their own
 VIA       = 0.19
 SQUARE    = (0.31, 0.31)
@@ -60,14 +50,6 @@ TALL      = (0.21, 0.43)
 WIDE      = (0.32, 0.29)
 M2_WIDTH  = 0.20
 M2_ENDCAP = 0.145
-
-
-def centre(line):
-    return snap((line[0] + line[1]) / 2)
-
-
-def contacts(width):
-    return 1 if width < 0.64 else 2
 
 
 def strips():
@@ -95,12 +77,12 @@ def strips():
         Node("ph"), Gate("B", W_HOLD),
         Node("VDD", shift=RAIL_SHIFT), Gate("C", W_HOLD),
         Node("ph"), Gate("Y", W_HOLD),
-        Node("ZN", contacts=contacts(W_SET)), Gate("B", W_SET),
+        Node("ZN", contacts=contacts_for(W_SET)), Gate("B", W_SET),
         Node("ps1", contacts=0), Gate("A", W_SET),
-        Node("VDD", contacts=contacts(W_SET)), Gate("C", W_SET),
-        Node("ps2", contacts=contacts(W_SET)), Gate("A", W_SET),
+        Node("VDD", contacts=contacts_for(W_SET)), Gate("C", W_SET),
+        Node("ps2", contacts=contacts_for(W_SET)), Gate("A", W_SET),
         Node("ZN", shift=ZN_SET_SHIFT), Gate("B", W_SET),
-        Node("ps2", contacts=contacts(W_SET))], PMOS_EDGE, -1)
+        Node("ps2", contacts=contacts_for(W_SET))], PMOS_EDGE, -1)
     return reset, hold, upper
 
 
@@ -224,7 +206,7 @@ def draw(path):
     # ------------------------------------------------------------------
 
     y_pad_x = snap(hold_y.right - PAD / 2 - Y_PAD_SLIP)
-    poly_contact(cell, y_pad_x, centre(Y_LINE))
+    poly_contact(cell, y_pad_x, line_centre(Y_LINE))
     cell.box("Metal1", out_n.x - half, out_n.centres[0], out_n.x + half, out_p.centres[-1])
     y_pin = cell.box("Metal1", out_n.x - half, Y_LINE[0], y_pad_x + reach, Y_LINE[1])
 
@@ -245,9 +227,9 @@ def draw(path):
     pins = {"Y": [y_pin]}
     for net in ("A", "B", "C"):
         high, low, jog = HIGH_LINES[net], LOW_LINES[net], jogs[net]
-        poly_contact(cell, high_pads[net], centre(high))
+        poly_contact(cell, high_pads[net], line_centre(high))
         for x in low_pads[net]:
-            poly_contact(cell, x, centre(low))
+            poly_contact(cell, x, line_centre(low))
         pins[net] = [
             cell.box("Metal1", high_pads[net] - reach, high[0], jog, high[1]),
             cell.box("Metal1", jog - METAL_WIDTH, low[0], jog, high[1]),

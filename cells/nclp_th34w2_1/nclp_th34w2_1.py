@@ -5,22 +5,17 @@
 import math
 import sys
 
-from tokring.layout import (CONT, METAL_END, METAL_WIDTH, SITE_WIDTH, Cell,
-                            Gate, Node, Strip, pmos_implant,
-                            place_together, poly_contact, snap, template)
+from tokring.layout import (CONT, IMPLANT_HIGH, IMPLANT_LOW, METAL_END, METAL_SPACE,
+                            METAL_WIDTH, NMOS_EDGE, PAD, PMOS_EDGE, SIDE_MARGIN,
+                            SITE_WIDTH, STRIP_SPACE, W_HOLD, W_INV_N, W_INV_P, Cell,
+                            Gate, Node, Strip, contacts_for, line_centre,
+                            place_together, pmos_implant, poly_contact, snap, template)
 
 NAME = "nclp_th34w2_1"
 
 # device widths, from the sizing sweep
 W_RESET = 0.48
 W_SET   = 0.90
-W_HOLD  = 0.15
-W_INV_N = 0.74
-W_INV_P = 1.12
-
-# strip edges
-NMOS_EDGE = 0.48
-PMOS_EDGE = 3.30
 
 # Metal1 channel tracks: (bottom, top)
 D_LINE = (0.92, 1.08)
@@ -45,15 +40,9 @@ ZN_PAD_Y = 1.70
 
 POLY_CONT_ACTIV_SPACE = 0.14    # Cnt.e
 
-SIDE_MARGIN  = 0.18
-STRIP_SPACE  = 0.21
-METAL_SPACE  = 0.18
-PAD          = 0.30
 PAD_SPACE    = 0.17      # extra length between side strip gates, for their pads
 ZN_VIA_SHIFT = 0.07
 HOLD_SHIFT   = -0.06
-IMPLANT_LOW  = 1.80
-IMPLANT_HIGH = 3.60
 
 # Via1 and its landings
 VIA        = 0.19
@@ -61,14 +50,6 @@ VIA_END    = 0.05      # V1.c1 and M2 end cap
 M2_WIDTH   = 0.20
 M2_SPACE   = 0.21
 LANDING    = (0.28, 0.34)
-
-
-def centre(line):
-    return snap((line[0] + line[1]) / 2)
-
-
-def contacts(width):
-    return 1 if width < 0.64 else 2
 
 
 # ------------------------------------------------------------------
@@ -118,10 +99,10 @@ def strips():
     main_p = Strip("main pmos", [
         Node("Y", contacts=3), Gate("ZN", W_INV_P),
         Node("VDD", contacts=2), Gate("D", W_SET),
-        Node("ps1", contacts=contacts(W_SET)), Gate("C", W_SET),
-        Node("VDD", contacts=contacts(W_SET)), Gate("B", W_SET),
-        Node("ps1", contacts=contacts(W_SET)), Gate("A", W_SET),
-        Node("ZN", contacts=contacts(W_SET)), Gate("Y", W_HOLD),
+        Node("ps1", contacts=contacts_for(W_SET)), Gate("C", W_SET),
+        Node("VDD", contacts=contacts_for(W_SET)), Gate("B", W_SET),
+        Node("ps1", contacts=contacts_for(W_SET)), Gate("A", W_SET),
+        Node("ZN", contacts=contacts_for(W_SET)), Gate("Y", W_HOLD),
         Node("ph"), Gate("A", W_HOLD),
         Node("VDD"), Gate("B", W_HOLD),
         Node("ph"), Gate("C", W_HOLD),
@@ -133,10 +114,10 @@ def strips():
         Node("nh3", contacts=0, extra=PAD_SPACE), Gate("B", W_HOLD),
         Node("nh1", **hold)], NMOS_EDGE, +1)
     side_p = Strip("side pmos", [
-        Node("ZN", contacts=contacts(W_SET)), Gate("D", W_SET),
+        Node("ZN", contacts=contacts_for(W_SET)), Gate("D", W_SET),
         Node("ps3", contacts=0, extra=PAD_SPACE), Gate("C", W_SET),
         Node("ps2", contacts=0, extra=PAD_SPACE), Gate("B", W_SET),
-        Node("VDD", contacts=contacts(W_SET))], PMOS_EDGE, -1)
+        Node("VDD", contacts=contacts_for(W_SET))], PMOS_EDGE, -1)
     return main_n, main_p, side_n, side_p
 
 
@@ -152,7 +133,7 @@ def check_widths():
     set_bottom = PMOS_EDGE - W_SET
     if D_PAD_Y - CONT / 2 - reset_top < POLY_CONT_ACTIV_SPACE - 1e-9:
         raise ValueError(f"{NAME}: W_RESET {W_RESET} leaves the D pad too near the reset Activ")
-    if set_bottom - (centre(A_LINE) + CONT / 2) < POLY_CONT_ACTIV_SPACE - 1e-9:
+    if set_bottom - (line_centre(A_LINE) + CONT / 2) < POLY_CONT_ACTIV_SPACE - 1e-9:
         raise ValueError(f"{NAME}: W_SET {W_SET} leaves the A pad too near the set Activ")
 
 
@@ -261,7 +242,7 @@ def draw(path):
 
     cell.box("Metal1", out_n.x - half, out_n.centres[0] - METAL_END,
              out_n.x + half, out_p.centres[-1] + METAL_END)
-    poly_contact(cell, pad_at(hold_y), centre(Y_LINE))
+    poly_contact(cell, pad_at(hold_y), line_centre(Y_LINE))
     y_pin = cell.box("Metal1", out_n.x - half, Y_LINE[0], y_end, Y_LINE[1])
 
     # ------------------------------------------------------------------
@@ -275,23 +256,23 @@ def draw(path):
     pad(stack_d, D_PAD_Y)
     cell.box("Metal1", pad_at(stack_d) - half, D_LINE[0], pad_at(stack_d) + half, D_PAD_Y + reach)
     for gate in (hold_d, side_d):
-        pad(gate, centre(D_LINE))
+        pad(gate, line_centre(D_LINE))
     cell.box("Metal1", pad_at(stack_d) - half, D_LINE[0], d_end, D_LINE[1])
     d_end_wide = snap(zn_n.x - LANDING[0] / 2 - METAL_SPACE)
     d_pin = cell.box("Metal1", pad_at(stack_d) - half, D_WIDE[0], d_end_wide, D_WIDE[1])
 
     for gate in (stack_c, hold_c, side_c):
-        pad(gate, centre(C_LINE))
+        pad(gate, line_centre(C_LINE))
     cell.box("Metal1", pad_at(stack_c) - reach, C_LINE[0], right_metal, C_LINE[1])
     c_pin = cell.box("Metal1", c_start, C_WIDE[0], right_metal, C_WIDE[1])
 
     for gate in (stack_b, hold_b, side_b):
-        pad(gate, centre(B_LINE))
+        pad(gate, line_centre(B_LINE))
     cell.box("Metal1", pad_at(stack_b) - reach, B_LINE[0], right_metal, B_LINE[1])
     b_pin = cell.box("Metal1", b_start, B_WIDE[0], right_metal, B_WIDE[1])
 
     for gate in (stack_a, hold_a):
-        pad(gate, centre(A_LINE))
+        pad(gate, line_centre(A_LINE))
     cell.box("Metal1", pad_at(stack_a) - reach, A_LINE[0], a_end, A_LINE[1])
     a_pin = cell.box("Metal1", a_start, A_WIDE[0], a_end, A_WIDE[1])
 

@@ -4,23 +4,18 @@
 
 import sys
 
-from tokring.layout import (CONT, CONT_ENCLOSURE, METAL_END, METAL_WIDTH,
-                            NARROW_CONT_SPACE, POLY_SPACE, SITE_WIDTH, Cell,
-                            Gate, Node, Strip, pmos_implant, poly_contact, snap,
-                            template)
+from tokring.layout import (CONT, CONT_ENCLOSURE, IMPLANT_HIGH, IMPLANT_LOW,
+                            JUMPER_WIDTH, METAL_END, METAL_SPACE, METAL_WIDTH,
+                            NARROW_CONT_SPACE, NMOS_EDGE, PAD, PMOS_EDGE, POLY_SPACE,
+                            SIDE_MARGIN, SITE_WIDTH, W_HOLD, W_INV_N, W_INV_P, Cell,
+                            Gate, Node, Strip, contacts_for, line_centre, pmos_implant,
+                            poly_contact, snap, template)
 
 NAME = "nclp_th44_1"
 
 # device widths, from the sizing sweep
 W_RESET = 0.42
 W_SET   = 0.96
-W_HOLD  = 0.15
-W_INV_N = 0.74
-W_INV_P = 1.12
-
-# strip edges
-NMOS_EDGE = 0.48
-PMOS_EDGE = 3.30
 
 # channel tracks: (bottom, top) of each horizontal Metal1 line
 NH_UNDER = (0.44, 0.60)
@@ -50,21 +45,6 @@ ZN_LENGTH   = 0.83
 ZN_CONTACT  = 0.22
 JUMPER_BACK = 0.50
 STACK_GAP   = 0.35
-
-SIDE_MARGIN  = 0.18
-METAL_SPACE  = 0.18
-PAD          = 0.30
-JUMPER_WIDTH = 0.16
-IMPLANT_LOW  = 1.80
-IMPLANT_HIGH = 3.60
-
-
-def centre(line):
-    return snap((line[0] + line[1]) / 2)
-
-
-def contacts(width):
-    return 1 if width < 0.64 else 2
 
 
 def strips():
@@ -97,7 +77,7 @@ def strips():
         Node("ps1", contacts=0), Gate("B", W_SET),
         Node("ps2", contacts=0, extra=extra), Gate("C", W_SET),
         Node("ps3", contacts=0), Gate("D", W_SET),
-        Node("VDD", contacts=contacts(W_SET)), Gate("D", W_HOLD),
+        Node("VDD", contacts=contacts_for(W_SET)), Gate("D", W_HOLD),
         Node("ph"), Gate("C", W_HOLD),
         Node("VDD"), Gate("B", W_HOLD),
         Node("ph")], PMOS_EDGE, -1)
@@ -175,7 +155,7 @@ def draw(path):
     # ------------------------------------------------------------------
 
     jumper_x = snap(stack_a.left - JUMPER_BACK)
-    jump_low, jump_high = centre(ZN_LINE), centre(ZN_HIGH)
+    jump_low, jump_high = line_centre(ZN_LINE), line_centre(ZN_HIGH)
     poly_contact(cell, jumper_x, jump_low)
     poly_contact(cell, jumper_x, jump_high)
     cell.box("GatPoly", jumper_x - JUMPER_WIDTH / 2, jump_low, jumper_x + JUMPER_WIDTH / 2, jump_high)
@@ -193,7 +173,7 @@ def draw(path):
     # ------------------------------------------------------------------
 
     y_pad_x = snap(hold_y.right - PAD / 2)
-    poly_contact(cell, y_pad_x, centre(Y_LINE))
+    poly_contact(cell, y_pad_x, line_centre(Y_LINE))
     cell.box("Metal1", out_n.x - half, out_n.centres[0], out_n.x + half, out_p.centres[-1])
     y_pin = cell.box("Metal1", out_n.x - half, Y_LINE[0], y_pad_x + reach, Y_LINE[1])
 
@@ -203,8 +183,8 @@ def draw(path):
 
     a_hold_x = snap(hold_a.left + PAD / 2)
     a_stack_x = snap(stack_a.right - PAD / 2)
-    poly_contact(cell, a_hold_x, centre(A_LINE))
-    poly_contact(cell, a_stack_x, centre(A_LINE))
+    poly_contact(cell, a_hold_x, line_centre(A_LINE))
+    poly_contact(cell, a_stack_x, line_centre(A_LINE))
     a_pin = cell.box("Metal1", a_hold_x - reach, A_LINE[0], a_stack_x + reach, A_LINE[1])
 
     b_stack_x = snap(stack_b.left + PAD / 2)
@@ -213,8 +193,8 @@ def draw(path):
     drop_x = snap(c_stack_x + METAL_WIDTH + METAL_SPACE)
     poly_contact(cell, b_stack_x, B_PAD_Y)
     poly_contact(cell, c_stack_x, C_PAD_Y)
-    poly_contact(cell, b_hold_x, centre(B_LINE))
-    poly_contact(cell, c_hold_x, centre(C_LINE))
+    poly_contact(cell, b_hold_x, line_centre(B_LINE))
+    poly_contact(cell, c_hold_x, line_centre(C_LINE))
 
     cell.box("Metal1", b_stack_x - reach, B_STACK[0], drop_x + half, B_STACK[1])
     cell.box("Metal1", drop_x - half, B_LINE[0], drop_x + half, B_STACK[1])
@@ -229,7 +209,7 @@ def draw(path):
 
     d_hold_x = snap(hold_d.left + PAD / 2)
     cell.box("GatPoly", stack_d.left, BRIDGE[0], hold_d.right, BRIDGE[1])
-    poly_contact(cell, d_hold_x, centre(D_LINE))
+    poly_contact(cell, d_hold_x, line_centre(D_LINE))
     d_pin = cell.box("Metal1", d_hold_x - reach, D_LINE[0], nh_end.x + half, D_LINE[1])
 
     # ------------------------------------------------------------------
