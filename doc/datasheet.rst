@@ -563,7 +563,23 @@ DATA, where its output falls, and slower to spacer.
 
 nclp_th23_1 forms the carry of the dual-rail adder. Y falls (DATA) when two or
 more of A, B and C are low, rises (spacer) when all three are high, and holds
-otherwise. Its ports are A, B and C (inputs), Y (output), VDD and VSS.
+otherwise. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - A, B, C
+     - input
+     - the three rails of one sense: A, B and carry in
+   * - Y
+     - output
+     - falls when two or more inputs are low, rises when all are high
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
 
 6.2 Transistors
 ---------------
@@ -682,8 +698,27 @@ so their input capacitance is near twice that of C.
 
 nclp_th34w2_1 forms the sum of the dual-rail adder. A has weight 2 and B, C
 and D weight 1: Y falls (DATA) when 2·!A + !B + !C + !D ≥ 3, rises (spacer)
-when all four inputs are high, and holds otherwise. Its ports are A (the
-weighted input), B, C and D (inputs), Y (output), VDD and VSS.
+when all four inputs are high, and holds otherwise. Its ports are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - A
+     - input
+     - weight 2: the carry rail of the other sense
+   * - B, C, D
+     - input
+     - weight 1: the rails of A, B and carry in of this sense
+   * - Y
+     - output
+     - falls when 2·!A + !B + !C + !D ≥ 3, rises when all are high
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
 
 7.2 Transistors
 ---------------
@@ -802,7 +837,23 @@ so their input capacitance is near twice that of A.
 
 nclp_th44_1 is the four-input C-element of the completion tree. Y falls (DATA)
 when A, B, C and D are all low, rises (spacer) when all four are high, and
-holds otherwise. Its ports are A, B, C and D (inputs), Y (output), VDD and VSS.
+holds otherwise. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - A, B, C, D
+     - input
+     - four completion signals
+   * - Y
+     - output
+     - falls when all are low, rises when all are high
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
 
 8.2 Transistors
 ---------------

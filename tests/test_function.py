@@ -144,3 +144,33 @@ def test_missing_and_empty_tables_fail(tmp_path):
         function.read(table(tmp_path))
     with pytest.raises(FunctionError, match="no row for nclp_y"):
         function.cell("nclp_y", table(tmp_path, "nclp_x A,B Y !A&!B A&B hold"))
+
+
+# ------------------------------------------------------------------
+# Routes into a state
+# ------------------------------------------------------------------
+
+def test_enter_from_nothing_starts_at_the_nearest_forced_state():
+    cell = function.cell("nclp_th22_1")
+    route, start = cell.enter(None, lambda state: state == ((0, 1), (0,)))
+    assert start == ((0, 0), (0,)) and route == [((0, 1), (0,))]
+
+
+def test_enter_keeps_an_input_where_it_can():
+    cell = function.cell("nclp_th23_1")
+    goal = lambda state: state[0][1:] == (0, 1) and state[1] == (1,)
+    route, start = cell.enter(((1, 1, 1), (1,)), goal, keep=("A",))
+    assert start == ((1, 1, 1), (1,)) and all(state[0][0] == 1 for state in route)
+
+
+def test_enter_moves_a_kept_input_when_it_must():
+    cell = function.cell("nclp_th22_1")
+    route, _ = cell.enter(((1, 1), (1,)), lambda state: state[0] == (0, 1), keep=("A",))
+    assert route[-1][0] == (0, 1)
+
+
+def test_enter_finds_no_route_to_an_unreachable_state():
+    cell = function.cell("nclp_th22_1")
+    # Y high with both inputs low is never reached
+    assert cell.enter(None, lambda state: state == ((0, 0), (1,))) is None
+    assert cell.enter(((1, 1), (1,)), lambda state: state == ((0, 0), (1,))) is None

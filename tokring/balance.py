@@ -59,14 +59,13 @@ def schedule(cell):
         def goal(candidate, vector=vector, before=before):
             return candidate[0] == vector and candidate[1][0] == before
 
-        if state is None:
-            routes = [(route, forced) for forced in cell.forced() if (route := cell.walk(forced, goal)) is not None]
-            route, state = min(routes, key=lambda pair: len(pair[0]))
-            start = state[0]
-        else:
-            route = cell.walk(state, goal, frozen=(arc.input,)) or cell.walk(state, goal)
-        if route is None:
+        entry = cell.enter(state, goal, keep=(arc.input,))
+        if entry is None:
             raise BalanceError(f"{cell.name}: no way into the side state of {arc.name}")
+        route, before = entry
+        if state is None:
+            start = before[0]
+        state = before
         for after in route:
             moved = next(at for at, (old, new) in enumerate(zip(state[0], after[0])) if old != new)
             edges.append(Edge(cell.inputs[moved], after[0][moved], now))
@@ -157,11 +156,6 @@ def deck(cells, title):
             ".end",
             ""]
     return "\n".join(head + body + tail)
-
-
-def figures(cells):
-    """Names of the figures that the deck prints for cells."""
-    return [f"{short(cell.name)}_{kind}" for cell in cells for kind in ("data_ps", "spacer_ps", "mismatch_pct")]
 
 
 def main(argv=None):

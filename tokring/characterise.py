@@ -127,16 +127,14 @@ def plan(cell, arcs_and_states, slew_ns, load_pf):
         def goal(candidate, vector=vector, at=at, before=before):
             return candidate[0] == vector and candidate[1][at] == before
 
+        entry = cell.enter(state, goal, keep=(arc.input,))
+        if entry is None:
+            raise CharacterisationError(f"{cell.name}: no way {'from the last edge ' if state else ''}"
+                                        f"into the side state of {arc.name}")
+        route, before = entry
         if state is None:
-            routes = [(route, forced) for forced in cell.forced() if (route := cell.walk(forced, goal)) is not None]
-            if not routes:
-                raise CharacterisationError(f"{cell.name}: no way into the side state of {arc.name}")
-            route, state = min(routes, key=lambda pair: len(pair[0]))
-            start = state[0]
-        else:
-            route = cell.walk(state, goal, frozen=(arc.input,)) or cell.walk(state, goal)
-            if route is None:
-                raise CharacterisationError(f"{cell.name}: no way from the last edge into the side state of {arc.name}")
+            start = before[0]
+        state = before
         for after in route:
             moved = [name for name, old, new in zip(cell.inputs, state[0], after[0]) if old != new]
             events.append(Event(moved[0], after[0][cell.inputs.index(moved[0])], QUICK_SLEW_NS))

@@ -234,6 +234,18 @@ class Cell:
                     queue.append(after)
         return None
 
+    def enter(self, state, goal, keep=()):
+        """(route, state it starts from) into a state that goal accepts, or None.
+
+        With no state, the route starts from the nearest forced state. Otherwise
+        it starts from state and leaves the inputs in keep alone where it can.
+        """
+        if state is None:
+            routes = [(route, forced) for forced in self.forced() if (route := self.walk(forced, goal)) is not None]
+            return min(routes, key=lambda pair: len(pair[0])) if routes else None
+        route = self.walk(state, goal, frozen=keep) or self.walk(state, goal)
+        return None if route is None else (route, state)
+
     def arcs(self):
         reached = set(self.states())
         found = []
