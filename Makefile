@@ -174,7 +174,7 @@ build/block/summary.txt: $(BLOCK_FINAL) block/nclp_demo/summary.tcl tokring/bloc
 	$(PY) -m tokring.blockreport build/block/summary.raw $(BLOCK_REPORTS)/6_finish.rpt $@
 
 build/demo/nclp_demo.txt: $(BLOCK_FINAL) block/nclp_demo/nclp_demo_tb.v $(MODELS:build/%=%) \
-        tokring/handshake.py tokring/files.py | setup
+        tokring/handshake.py tokring/function.py tokring/files.py $(FUNCTIONS) | setup
 	$(PY) -m tokring.handshake --netlist $(BLOCK_RESULTS)/6_final.v \
 	    --testbench block/nclp_demo/nclp_demo_tb.v --models $(MODELS:build/%=%) --out $@
 

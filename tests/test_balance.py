@@ -102,12 +102,6 @@ def test_figures_take_the_worst_of_every_edge(name):
         assert sorted(re.findall(rf"{prefix}_\w+", formula)) == sorted(names)
 
 
-@pytest.mark.parametrize("values", [(1.0, 3.0, 2.0), (3.0, 2.0, 1.0), (2.0, 1.0, 3.0)])
-def test_nested_max_picks_greatest_in_any_order(values):
-    formula = balance.nested_max(["a", "b", "c"])
-    assert eval(formula, {"max": max}, dict(zip("abc", values))) == 3.0
-
-
 def test_mismatch_formula_is_relative_to_the_faster_edge():
     text = balance.deck([TABLE["nclp_th22_1"]], "title")
     formula = re.search(r"th22_mismatch_pct param='(.*)'", text).group(1)

@@ -121,14 +121,31 @@ def test_one_failed_addition_fails_whatever_the_band():
 
 # Adder model
 
-def test_leaves_follow_the_function_table():
-    for name, (_, weights) in handshake.LEAVES.items():
+# Threshold and input weights of each leaf, from the architecture's leaf table
+THRESHOLDS = {
+    "nclp_th12_1":   (1, (1, 1)),
+    "nclp_th22_1":   (2, (1, 1)),
+    "nclp_th23_1":   (2, (1, 1, 1)),
+    "nclp_th34w2_1": (3, (2, 1, 1, 1)),
+    "nclp_th44_1":   (4, (1, 1, 1, 1)),
+}
+
+
+def test_leaves_follow_their_thresholds():
+    assert set(handshake.LEAVES) == set(THRESHOLDS)
+    for name, (threshold, weights) in THRESHOLDS.items():
         cell = function.cell(name)
         assert len(cell.inputs) == len(weights)
         for vector in cell.vectors():
+            asserted = sum(weight for level, weight in zip(vector, weights) if level == 0)
             for before in (0, 1, None):
-                assert handshake.leaf(name, vector, before) == cell.step((before,), vector)[0], \
-                    (name, vector, before)
+                wanted = 0 if asserted >= threshold else 1 if all(vector) else before
+                assert handshake.leaf(name, vector, before) == wanted, (name, vector, before)
+
+
+def test_unknown_leaf_fails():
+    with pytest.raises(HandshakeError, match="no row for nclp_th99_1"):
+        handshake.leaf("nclp_th99_1", (0, 0), 1)
 
 
 def test_weight_two_input_of_th34w2_is_a():

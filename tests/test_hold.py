@@ -220,12 +220,6 @@ def test_command_line_reports_errors(tmp_path, capsys):
 # Worst deviation
 # ------------------------------------------------------------------
 
-def test_greatest_picks_the_larger_in_both_orders():
-    for values in ([1.0, 3.0, 2.0], [3.0, 1.0, 2.0], [2.0, 1.0, 3.0]):
-        names = [f"x{at}" for at in range(len(values))]
-        assert eval(hold.greatest(names), {"max": max}, dict(zip(names, values))) == 3.0
-
-
 @pytest.mark.parametrize("state, low, high, pct", [
     ("nclp_th22_1_a1b0_y1", 0.06, 0.012, 5.0), ("nclp_th22_1_a1b0_y1", 0.012, 0.06, 5.0),
     ("nclp_th22_1_a1b0_y0", 0.06, 0.012, 5.0), ("nclp_th22_1_a1b0_y0", 0.012, 0.06, 5.0),

@@ -5,8 +5,9 @@
 import klayout.db as db
 import pytest
 
-from tokring.layout import (Cell, Gate, Node, Strip, contact_column, place_together,
-                            poly_contact, template)
+from tokring.layout import (Cell, Gate, Node, Strip, contact_column, contacts_for,
+                            line_centre, metal2_path, place_together, poly_contact,
+                            template, via1)
 
 # Every expected value below follows from the kit's rules as the helpers use them:
 #   Cont 0.16, Cont space 0.18, Activ and GatPoly enclosure of Cont 0.07 (Cnt.c, Cnt.d)
@@ -566,3 +567,52 @@ def test_place_together_names_strips():
     second = Strip("second", [Node("S"), Gate("A", 0.3), Node("M"), Gate("B", 0.3), Node("D")], 0.0, +1)
     with pytest.raises(ValueError, match="first, second"):
         place_together(0.5, first, second)
+
+
+# ------------------------------------------------------------------
+# Via1, Metal2 and the small helpers
+# ------------------------------------------------------------------
+
+def outlines(cell, layer):
+    """Bounding boxes (dbu) of the merged shapes of a layer."""
+    return sorted((box.left, box.bottom, box.right, box.top)
+                  for box in (polygon.bbox() for polygon in cell.region(layer).each()))
+
+
+def test_via1_cut_and_landing():
+    cell = Cell("nclp_probe_1", 4)
+    via1(cell, 0.96, 1.0, (0.28, 0.34))
+    assert outlines(cell, "Via1") == [(865, 905, 1055, 1095)]
+    assert outlines(cell, "Metal1") == [(820, 830, 1100, 1170)]
+
+
+def test_via1_landing_lifted_off_the_cut():
+    cell = Cell("nclp_probe_1", 4)
+    via1(cell, 0.96, 1.0, (0.21, 0.43), lift=0.10)
+    assert outlines(cell, "Via1") == [(865, 905, 1055, 1095)]
+    assert outlines(cell, "Metal1") == [(855, 885, 1065, 1315)]
+
+
+def test_metal2_path_runs_past_each_end_cut():
+    # 0.095 um of half cut and 0.05 um of V1.c1 past each end of every run,
+    # so the vertical run also reaches 0.145 um below the corner
+    cell = Cell("nclp_probe_1", 4)
+    metal2_path(cell, [(0.48, 1.0), (1.44, 1.0), (1.44, 2.0)])
+    assert outlines(cell, "Metal2") == [(335, 855, 1585, 2145)]
+    assert cell.region("Metal2").area() == 1250 * 200 + 200 * 1290 - 200 * 200
+
+
+@pytest.mark.parametrize("points", [[(0.48, 1.0), (0.96, 1.48)], [(0.96, 1.48), (0.48, 1.0)]])
+def test_metal2_path_refuses_a_diagonal(points):
+    with pytest.raises(ValueError, match="nclp_probe_1: Metal2 step .* is not Manhattan"):
+        metal2_path(Cell("nclp_probe_1", 4), points)
+
+
+def test_line_centre_on_the_grid():
+    assert line_centre((1.62, 1.83)) == 1.725
+    assert line_centre((0.94, 1.10)) == 1.02
+
+
+@pytest.mark.parametrize("width, count", [(0.635, 1), (0.64, 2), (0.15, 1), (1.12, 2)])
+def test_contacts_change_at_two_contact_width(width, count):
+    assert contacts_for(width) == count

@@ -7,7 +7,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from tokring import files, function
+from tokring import files, function, spice
 
 LOAD_FF    = 10
 RAMP_NS    = 0.06       # rail to rail, every input edge
@@ -81,23 +81,6 @@ def schedule(cell):
     return start, edges, now
 
 
-def pwl(start_level, edges):
-    level = "{vdd}" if start_level else "0"
-    points = [f"0 {level}"]
-    for edge in edges:
-        after = "{vdd}" if edge.level else "0"
-        points.append(f"{edge.start_ns:.3f}n {level} {edge.start_ns + RAMP_NS:.3f}n {after}")
-        level = after
-    return " ".join(points)
-
-
-def nested_max(names):
-    text = names[0]
-    for name in names[1:]:
-        text = f"max({text}, {name})"
-    return text
-
-
 def cell_lines(cell):
     """Sources, instance, load and measurements of one cell; returns (lines, end time in ns)."""
     prefix = short(cell.name)
@@ -107,7 +90,8 @@ def cell_lines(cell):
     lines = [f"* {cell.name}"]
     for at, pin in enumerate(cell.inputs):
         own = [edge for edge in edges if edge.pin == pin]
-        lines.append(f"V{prefix}_{pin.lower()} {net[pin]} 0 PWL({pwl(start[at], own)})")
+        points = spice.pwl_points(start[at], [(edge.start_ns, edge.level) for edge in own], RAMP_NS)
+        lines.append(f"V{prefix}_{pin.lower()} {net[pin]} 0 PWL({' '.join(points)})")
     lines.append(f"X{prefix} {' '.join(net[pin] for pin in cell.inputs)} {out} VDD VSS {cell.name}")
     lines.append(f"C{prefix} {out} 0 {LOAD_FF}f")
 
@@ -121,8 +105,8 @@ def cell_lines(cell):
         names[edge.output].append(name)
         lines.append(f".meas tran {name} trig v({net[edge.pin]}) val=half {sense}=1 td={edge.start_ns - 0.001:.3f}n"
                      f" targ v({out}) val=half {edge.output}=1 td={edge.start_ns - 0.001:.3f}n")
-    lines.append(f".meas tran {prefix}_data_ps param='{nested_max(names['fall'])} * 1e12'")
-    lines.append(f".meas tran {prefix}_spacer_ps param='{nested_max(names['rise'])} * 1e12'")
+    lines.append(f".meas tran {prefix}_data_ps param='{spice.greatest(names['fall'])} * 1e12'")
+    lines.append(f".meas tran {prefix}_spacer_ps param='{spice.greatest(names['rise'])} * 1e12'")
     lines.append(f".meas tran {prefix}_mismatch_pct param='abs({prefix}_data_ps - {prefix}_spacer_ps)"
                  f" / min({prefix}_data_ps, {prefix}_spacer_ps) * 100'")
     return lines, end_ns

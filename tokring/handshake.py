@@ -3,13 +3,14 @@
 # ------------------------------------------------------------------
 
 import argparse
+import functools
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from tokring import files
+from tokring import files, function
 
 STAGES       = 8
 ADD_BITS     = 3
@@ -28,14 +29,8 @@ CHANGE       = re.compile(r"^change (\d+) (\d+) (\d+) (\d+) (\d+)$")
 RESULT       = re.compile(r"^nclp_demo count=(\d+) issued=(\d+) adds=(\d+) add_errors=(\d+) "
                           r"cycles=(\d+) reset=(\d+)$")
 
-# Threshold and input weights of each leaf
-LEAVES = {
-    "nclp_th12_1":   (1, (1, 1)),
-    "nclp_th22_1":   (2, (1, 1)),
-    "nclp_th23_1":   (2, (1, 1, 1)),
-    "nclp_th34w2_1": (3, (2, 1, 1, 1)),
-    "nclp_th44_1":   (4, (1, 1, 1, 1)),
-}
+# Leaves in the block, whose Verilog models the Icarus run reads
+LEAVES = ("nclp_th12_1", "nclp_th22_1", "nclp_th23_1", "nclp_th34w2_1", "nclp_th44_1")
 
 
 class HandshakeError(Exception):
@@ -70,16 +65,21 @@ def settle(stages, req, ack, hold):
 # Dual-rail adder
 # ------------------------------------------------------------------
 
-def leaf(cell, inputs, before):
+@functools.cache
+def row(name):
+    """A leaf's row of the function table."""
+    try:
+        return function.cell(name)
+    except function.FunctionError as error:
+        raise HandshakeError(str(error)) from None
+
+
+def leaf(name, inputs, before):
     """Output of a leaf once its inputs have settled, from its output before (None while unknown)."""
-    threshold, weights = LEAVES[cell]
-    if len(inputs) != len(weights):
-        raise HandshakeError(f"{cell} has {len(weights)} inputs, not {len(inputs)}")
-    if sum(weight for level, weight in zip(inputs, weights) if level == 0) >= threshold:
-        return 0
-    if all(level == 1 for level in inputs):
-        return 1
-    return before
+    cell = row(name)
+    if len(inputs) != len(cell.inputs):
+        raise HandshakeError(f"{name} has {len(cell.inputs)} inputs, not {len(inputs)}")
+    return cell.step((before,), tuple(inputs))[0]
 
 
 def adder(bits=ADD_BITS):

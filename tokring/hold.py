@@ -7,7 +7,7 @@ import collections
 import dataclasses
 import sys
 
-from tokring import files, function
+from tokring import files, function, spice
 
 # ------------------------------------------------------------------
 # Timing and run limits
@@ -145,29 +145,14 @@ def node(cell, pin):
     return f"{cell.name}_{pin}".lower()
 
 
-def rail(level):
-    return "{vdd}" if level else "0"
-
-
 def pwl(cell, start, holds, name):
     at = cell.inputs.index(name)
-    level = start[0][at]
-    points = [f"0 {rail(level)}"]
-    for edge in (edge for hold in holds for edge in hold.edges if edge.input == name):
-        points += [f"{edge.start_ns:.3f}n {rail(level)}", f"{edge.start_ns + RAMP_NS:.3f}n {rail(edge.level)}"]
-        level = edge.level
+    steps = [(edge.start_ns, edge.level) for hold in holds for edge in hold.edges if edge.input == name]
+    points = spice.pwl_points(start[0][at], steps, RAMP_NS)
     lines = [f"V{node(cell, name)} {node(cell, name)} 0 PWL({' '.join(points[:4])}"]
     lines += [f"+ {' '.join(points[k:k + 4])}" for k in range(4, len(points), 4)]
     lines[-1] += ")"
     return lines
-
-
-def greatest(names):
-    """A max() expression over names, nested as a balanced tree to keep it shallow."""
-    if len(names) == 1:
-        return names[0]
-    middle = len(names) // 2
-    return f"max({greatest(names[:middle])}, {greatest(names[middle:])})"
 
 
 def measures(plans):
@@ -184,9 +169,9 @@ def measures(plans):
                       (f"{hold.name}_pct",
                        f"param='max({level} - {hold.name}_low, {hold.name}_high - {level}) / vdd * 100'")]
             worsts.append(f"{hold.name}_pct")
-        found.append((f"{each.cell.name}_worst_pct", f"param='{greatest(worsts)}'"))
+        found.append((f"{each.cell.name}_worst_pct", f"param='{spice.greatest(worsts)}'"))
         cells.append(f"{each.cell.name}_worst_pct")
-    found.append(("worst_pct", f"param='{greatest(cells)}'"))
+    found.append(("worst_pct", f"param='{spice.greatest(cells)}'"))
     return found
 
 

@@ -68,6 +68,12 @@ W_INV_N       = 0.74     # output inverter, the drive of sg13g2_inv_1
 W_INV_P       = 1.12
 TWO_CONTACTS  = 0.64     # least device width that takes two contacts a node
 
+# Via1 and Metal2, for nets that Metal1 alone can't carry
+VIA1          = 0.19
+VIA1_END      = 0.05     # V1.c1, Metal2 past the cut at a run's end
+METAL2_WIDTH  = 0.20
+METAL2_SPACE  = 0.21
+
 
 def snap(value):
     """Round to the manufacturing grid."""
@@ -194,6 +200,32 @@ def poly_contact(cell, x, y, left=CONT_ENCLOSURE, right=CONT_ENCLOSURE,
     half = CONT / 2
     cell.box("GatPoly", x - half - left, y - half - below, x + half + right, y + half + above)
     return contact(cell, x, y)
+
+
+# ------------------------------------------------------------------
+# Via1 and Metal2
+# ------------------------------------------------------------------
+
+def via1(cell, x, y, landing, lift=0.0):
+    """Via1 on a Metal1 landing (width, height), whose centre may be lifted off the cut."""
+    width, height = landing
+    middle = y + lift
+    cell.box("Metal1", x - width / 2, middle - height / 2, x + width / 2, middle + height / 2)
+    cell.box("Via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
+
+
+def metal2_path(cell, points):
+    """Manhattan Metal2 through via centres, each end running past its cut."""
+    half, reach = METAL2_WIDTH / 2, VIA1 / 2 + VIA1_END
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if x1 == x2:
+            low, high = sorted((y1, y2))
+            cell.box("Metal2", x1 - half, low - reach, x1 + half, high + reach)
+        elif y1 == y2:
+            low, high = sorted((x1, x2))
+            cell.box("Metal2", low - reach, y1 - half, high + reach, y1 + half)
+        else:
+            raise ValueError(f"{cell.name}: Metal2 step {x1} {y1} to {x2} {y2} is not Manhattan")
 
 
 # ------------------------------------------------------------------

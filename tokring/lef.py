@@ -11,7 +11,8 @@ from decimal import Decimal
 import klayout.db as db
 
 from tokring import files
-from tokring.layout import GRID, LAYERS, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH
+from tokring.layout import (GRID, LAYERS, METAL2_SPACE, METAL2_WIDTH, RAIL_WIDTH, ROW_HEIGHT,
+                            SITE_WIDTH, VIA1, VIA1_END)
 
 
 # ------------------------------------------------------------------
@@ -21,11 +22,9 @@ from tokring.layout import GRID, LAYERS, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH
 SITE_NAME = "CoreSite"
 
 # Metal1 and Metal2 enclosures of Via1, in both orientations (the platform's
-# Via1_XX to Via1_YY), and the Metal2 space that a Metal2 enclosure keeps from
-# the cell's own Metal2
-LANDINGS    = ((0.29, 0.21), (0.21, 0.29))
-PADS        = ((0.29, 0.20), (0.20, 0.29))
-METAL2_SPACE = 0.21
+# Via1_XX to Via1_YY). A Metal2 enclosure keeps METAL2_SPACE from the cell's own Metal2.
+LANDINGS = ((0.29, 0.21), (0.21, 0.29))
+PADS     = ((VIA1 + 2 * VIA1_END, METAL2_WIDTH), (METAL2_WIDTH, VIA1 + 2 * VIA1_END))
 
 DIRECTIONS = {
     "A":    "INPUT",

@@ -42,3 +42,31 @@ def parse_measures(text, source, names, error=ValueError):
         if name not in values:
             raise error(f"{source}: measurement {name} is missing")
     return values
+
+
+# ------------------------------------------------------------------
+# Deck text for signoff's benches
+# ------------------------------------------------------------------
+
+def rail(level):
+    """A logic level as a PWL value; signoff sets the parameter vdd."""
+    return "{vdd}" if level else "0"
+
+
+def pwl_points(level, steps, ramp_ns):
+    """'time value' points of a source that starts at level and ramps to each (start_ns, level) of steps."""
+    points = [f"0 {rail(level)}"]
+    for start_ns, after in steps:
+        points += [f"{start_ns:.3f}n {rail(level)}", f"{start_ns + ramp_ns:.3f}n {rail(after)}"]
+        level = after
+    return points
+
+
+def greatest(names):
+    """A max() expression over names, nested as a balanced tree to keep it shallow."""
+    if not names:
+        raise ValueError("no name to take the greatest of")
+    if len(names) == 1:
+        return names[0]
+    middle = len(names) // 2
+    return f"max({greatest(names[:middle])}, {greatest(names[middle:])})"

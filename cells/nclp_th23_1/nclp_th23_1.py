@@ -6,9 +6,9 @@ import sys
 
 from tokring.layout import (ACTIV_SPACE, CONT, IMPLANT_HIGH, IMPLANT_LOW, METAL_END,
                             METAL_WIDTH, NMOS_EDGE, PAD, PMOS_EDGE, SIDE_MARGIN,
-                            SITE_WIDTH, W_HOLD, W_INV_N, W_INV_P, Cell, Gate, Node,
-                            Strip, contacts_for, line_centre, pmos_implant,
-                            poly_contact, snap, template)
+                            SITE_WIDTH, VIA1, W_HOLD, W_INV_N, W_INV_P, Cell, Gate,
+                            Node, Strip, contacts_for, line_centre, metal2_path,
+                            pmos_implant, poly_contact, snap, template, via1)
 
 NAME = "nclp_th23_1"
 
@@ -42,14 +42,11 @@ ZN_SET_SHIFT = 0.36
 RAIL_SHIFT   = -0.12
 HOLD_SHIFT   = -0.10   # hold1 contacts towards the rail, under the nh line
 
-# Via1 with its Metal1 landing and Metal2 cover; landings meet M1.d on their own
-VIA       = 0.19
+# Metal1 landings of Via1, each meeting M1.d on its own
 SQUARE    = (0.31, 0.31)
 FLAT      = (0.35, 0.26)
 TALL      = (0.21, 0.43)
 WIDE      = (0.32, 0.29)
-M2_WIDTH  = 0.20
-M2_ENDCAP = 0.145
 
 
 def strips():
@@ -102,32 +99,6 @@ def place(x, reset, hold, upper):
     return upper.right
 
 
-# ------------------------------------------------------------------
-# Via1 and Metal2
-# ------------------------------------------------------------------
-
-def via(cell, x, y, landing=SQUARE, lift=0.0):
-    """Via1 on a Metal1 landing, whose centre may be lifted off the via."""
-    width, height = landing
-    middle = y + lift
-    cell.box("Metal1", x - width / 2, middle - height / 2, x + width / 2, middle + height / 2)
-    cell.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
-def metal2_path(cell, points):
-    """Manhattan Metal2 through points, each end covering a via with its endcap."""
-    half = M2_WIDTH / 2
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        if x1 == x2:
-            low, high = sorted((y1, y2))
-            cell.box("Metal2", x1 - half, low - M2_ENDCAP, x1 + half, high + M2_ENDCAP)
-        elif y1 == y2:
-            low, high = sorted((x1, x2))
-            cell.box("Metal2", low - M2_ENDCAP, y1 - half, high + M2_ENDCAP, y1 + half)
-        else:
-            raise ValueError(f"{NAME}: Metal2 step {x1} {y1} to {x2} {y2} is not Manhattan")
-
-
 def draw(path):
     reset, hold, upper = strips()
     end = place(SIDE_MARGIN, reset, hold, upper)
@@ -170,11 +141,11 @@ def draw(path):
         cell.box("Metal1", node.x - half, node.centres[0], node.x + half, NH_LINE[1])
 
     for node in (nh2_left, nh2_right):
-        via(cell, node.x, NH2_Y, FLAT)
+        via1(cell, node.x, NH2_Y, FLAT)
     metal2_path(cell, [(nh2_left.x, NH2_Y), (nh2_right.x, NH2_Y)])
 
     for node in (ph_left, ph_right):
-        via(cell, node.x, PH_Y)
+        via1(cell, node.x, PH_Y, SQUARE)
     metal2_path(cell, [(ph_left.x, PH_Y), (ph_right.x, PH_Y)])
 
     # ps2 over the shifted ZN contact
@@ -189,10 +160,10 @@ def draw(path):
 
     zn_pad_x = snap(inverter.left + PAD / 2 + ZN_PAD_SLIP)
     poly_contact(cell, zn_pad_x, ZN_PAD_Y)
-    via(cell, zn_pad_x, ZN_PAD_Y, TALL, lift=(TALL[1] - VIA) / 2 - METAL_END)
-    via(cell, zn_reset.x, ZN_LOW_Y)
-    via(cell, zn_left.x, ZN_HIGH_Y)
-    via(cell, zn_right.x, ZN_SET_Y, WIDE)
+    via1(cell, zn_pad_x, ZN_PAD_Y, TALL, lift=(TALL[1] - VIA1) / 2 - METAL_END)
+    via1(cell, zn_reset.x, ZN_LOW_Y, SQUARE)
+    via1(cell, zn_left.x, ZN_HIGH_Y, SQUARE)
+    via1(cell, zn_right.x, ZN_SET_Y, WIDE)
 
     # The Metal2 runs under the NMOS and rises right of the pins' high parts,
     # which keeps it off their access tracks.

@@ -5,11 +5,13 @@
 import math
 import sys
 
-from tokring.layout import (CONT, IMPLANT_HIGH, IMPLANT_LOW, METAL_END, METAL_SPACE,
-                            METAL_WIDTH, NMOS_EDGE, PAD, PMOS_EDGE, SIDE_MARGIN,
-                            SITE_WIDTH, STRIP_SPACE, W_HOLD, W_INV_N, W_INV_P, Cell,
-                            Gate, Node, Strip, contacts_for, line_centre,
-                            place_together, pmos_implant, poly_contact, snap, template)
+from tokring.layout import (CONT, IMPLANT_HIGH, IMPLANT_LOW, METAL2_SPACE,
+                            METAL2_WIDTH, METAL_END, METAL_SPACE, METAL_WIDTH,
+                            NMOS_EDGE, PAD, PMOS_EDGE, SIDE_MARGIN, SITE_WIDTH,
+                            STRIP_SPACE, VIA1, VIA1_END, W_HOLD, W_INV_N, W_INV_P,
+                            Cell, Gate, Node, Strip, contacts_for, line_centre,
+                            metal2_path, place_together, pmos_implant, poly_contact,
+                            snap, template, via1)
 
 NAME = "nclp_th34w2_1"
 
@@ -44,37 +46,8 @@ PAD_SPACE    = 0.17      # extra length between side strip gates, for their pads
 ZN_VIA_SHIFT = 0.07
 HOLD_SHIFT   = -0.06
 
-# Via1 and its landings
-VIA        = 0.19
-VIA_END    = 0.05      # V1.c1 and M2 end cap
-M2_WIDTH   = 0.20
-M2_SPACE   = 0.21
-LANDING    = (0.28, 0.34)
-
-
-# ------------------------------------------------------------------
-# Via1 and Metal2
-# ------------------------------------------------------------------
-
-def via(cell, x, y):
-    """Via1 on a Metal1 landing that alone meets the Metal1 area rule."""
-    half = VIA / 2
-    cell.box("Via1", x - half, y - half, x + half, y + half)
-    cell.box("Metal1", x - LANDING[0] / 2, y - LANDING[1] / 2, x + LANDING[0] / 2, y + LANDING[1] / 2)
-
-
-def metal2_across(cell, x1, x2, y):
-    """Horizontal Metal2 between two via centres, capped past each."""
-    reach = VIA / 2 + VIA_END
-    left, right = sorted((x1, x2))
-    cell.box("Metal2", left - reach, y - M2_WIDTH / 2, right + reach, y + M2_WIDTH / 2)
-
-
-def metal2_down(cell, x, y1, y2):
-    """Vertical Metal2 between two via centres, capped past each."""
-    reach = VIA / 2 + VIA_END
-    low, high = sorted((y1, y2))
-    cell.box("Metal2", x - M2_WIDTH / 2, low - reach, x + M2_WIDTH / 2, high + reach)
+# Metal1 landing of Via1, which meets M1.d on its own
+LANDING = (0.28, 0.34)
 
 
 # ------------------------------------------------------------------
@@ -159,7 +132,7 @@ def draw(path):
     a_start = snap(y_end + METAL_SPACE)
     a_end = grid_span(a_start, pad_at(hold_a) + reach)
     # The B pin stretch starts past the ZN riser, clear of Metal2.
-    b_start = snap(max(a_end + METAL_SPACE, side_p.nodes[0].x + M2_WIDTH / 2 + M2_SPACE))
+    b_start = snap(max(a_end + METAL_SPACE, side_p.nodes[0].x + METAL2_WIDTH / 2 + METAL2_SPACE))
     d_end = pad_at(side_d) + reach
     c_start = snap(d_end + METAL_SPACE)
     right_metal = max(grid_span(b_start, pad_at(side_b) + reach),
@@ -198,28 +171,28 @@ def draw(path):
     # ps1 and ph along the PMOS contacts
     top = ps_left.centres[-1]
     for node in (ps_left, ps_right):
-        via(cell, node.x, top)
-    metal2_across(cell, ps_left.x, ps_right.x, top)
+        via1(cell, node.x, top, LANDING)
+    metal2_path(cell, [(ps_left.x, top), (ps_right.x, top)])
     top = ph_left.centres[-1]
     for node in (ph_left, ph_mid, ph_right):
-        via(cell, node.x, top)
-    metal2_across(cell, ph_left.x, ph_right.x, top)
+        via1(cell, node.x, top, LANDING)
+    metal2_path(cell, [(ph_left.x, top), (ph_right.x, top)])
 
     # nh2 along the NMOS contacts
     for node in (m_left, m_right, m_side):
-        via(cell, node.x, node.centres[0])
-    metal2_across(cell, m_left.x, m_side.x, M_TRACK)
+        via1(cell, node.x, node.centres[0], LANDING)
+    metal2_path(cell, [(m_left.x, M_TRACK), (m_side.x, M_TRACK)])
 
     # nh1 rises on the left, runs above nh2 and drops back once past it.
     # The low run keeps the Metal2 under the C pin stretch clear for a Via1.
     for node in (nh_left, nh_side):
-        via(cell, node.x, node.centres[0])
-    metal2_down(cell, nh_left.x, nh_left.centres[0], NH_TRACK)
-    drop_x = snap(m_side.x + VIA / 2 + VIA_END + M2_SPACE + M2_WIDTH / 2)
-    wire = M2_WIDTH / 2
+        via1(cell, node.x, node.centres[0], LANDING)
+    metal2_path(cell, [(nh_left.x, nh_left.centres[0]), (nh_left.x, NH_TRACK)])
+    drop_x = snap(m_side.x + VIA1 / 2 + VIA1_END + METAL2_SPACE + METAL2_WIDTH / 2)
+    wire = METAL2_WIDTH / 2
     cell.box("Metal2", nh_left.x - wire, NH_TRACK - wire, drop_x + wire, NH_TRACK + wire)
     cell.box("Metal2", drop_x - wire, M_TRACK - wire, drop_x + wire, NH_TRACK + wire)
-    cell.box("Metal2", drop_x - wire, M_TRACK - wire, nh_side.x + VIA / 2 + VIA_END, M_TRACK + wire)
+    cell.box("Metal2", drop_x - wire, M_TRACK - wire, nh_side.x + VIA1 / 2 + VIA1_END, M_TRACK + wire)
 
     # ZN: inverter gate, both drains of the main strips, side PMOS drain.
     # The gate's via sits right of its contact to keep the landing off the Y drain.
@@ -227,14 +200,14 @@ def draw(path):
     zn_via_x = snap(zn_pad_x + ZN_VIA_SHIFT)
     poly_contact(cell, zn_pad_x, ZN_PAD_Y)
     cell.box("Metal1", zn_pad_x - half, ZN_PAD_Y - reach, zn_via_x, ZN_PAD_Y + reach)
-    via(cell, zn_via_x, ZN_PAD_Y)
-    via(cell, zn_n.x, zn_n.centres[0])
-    via(cell, zn_p.x, zn_p.centres[-1])
-    via(cell, zn_side.x, zn_side.centres[-1])
-    metal2_down(cell, zn_n.x, zn_n.centres[0], ZN_TRACK)
-    metal2_down(cell, zn_p.x, ZN_TRACK, zn_p.centres[-1])
-    metal2_down(cell, zn_side.x, ZN_TRACK, zn_side.centres[-1])
-    metal2_across(cell, zn_via_x, zn_side.x, ZN_TRACK)
+    via1(cell, zn_via_x, ZN_PAD_Y, LANDING)
+    via1(cell, zn_n.x, zn_n.centres[0], LANDING)
+    via1(cell, zn_p.x, zn_p.centres[-1], LANDING)
+    via1(cell, zn_side.x, zn_side.centres[-1], LANDING)
+    metal2_path(cell, [(zn_n.x, zn_n.centres[0]), (zn_n.x, ZN_TRACK)])
+    metal2_path(cell, [(zn_p.x, ZN_TRACK), (zn_p.x, zn_p.centres[-1])])
+    metal2_path(cell, [(zn_side.x, ZN_TRACK), (zn_side.x, zn_side.centres[-1])])
+    metal2_path(cell, [(zn_via_x, ZN_TRACK), (zn_side.x, ZN_TRACK)])
 
     # ------------------------------------------------------------------
     # Output Y: inverter drains, hold gate
