@@ -1078,14 +1078,31 @@ The arcs come from the function table, cells/functions.txt, which the
 characteriser, the Liberty writer and the Verilog writer all read. For every
 input and each of its edges, the side states are those settings of the other
 inputs, with the output at the opposite rail, in which that edge moves the
-output. Both edges of an input are taken from one transient: the other inputs
-move into the DATA arc's side state, the input falls, the other inputs move
-into the spacer arc's side state, and the input rises. Side inputs move with
-50 ps edges, and every edge is given 1 ns plus 30 ps per femtofarad of load
-to settle. Where an arc has several side states, each is run
-at the two extreme grid points (18.6 ps with 1 fF, and 2507.4 ps with 300 fF).
-Each state's delays are scaled by the greatest at that point, and the state
-with the largest sum is then run over the whole grid and written. Each arc of
+output. Each edge is one transient. It starts from the DC operating point of
+the side state, with the output and the net that drives its inverter nodeset
+to the held levels, as in the leakage deck; 0.1 ns later the input ramps.
+Before this change every transient started from all inputs high and moved the
+side inputs one at a time, each with 1 ns plus 30 ps per femtofarad to
+settle, so that the cell sat in its side state for that long before the
+measured edge. Section 12.2 gives what that changed.
+
+Each edge's window runs from the start of its ramp to the end of the
+transient. A window may end once, over its last fifth (the part that gives the
+standing current), the output stays within 0.05% of VDD of its rail, and the
+standing current of the supply, and at 18.6 ps of the input, differs between
+the two halves of that fifth by less than 1% of the edge's charge, or 0.01 fC.
+The supply's standing current leaves out the load's own current, C times the
+output's rise over the span. The windows are predicted: every side state of
+every arc is first run at the two extreme grid points with a window of 1 ns
+plus 30 ps per femtofarad after the ramp (the pilots). For the chosen state,
+the time from the input's 50% crossing to the settled output is taken as
+straight in the load between the two pilots; the window is 1.25 times that
+time plus half the ramp, and at least the ramp plus 0.3 ns, over 0.8. A point
+whose window has not settled is run again with its window doubled, at most
+four runs in all; then the characteriser stops with an error that names the
+cell, arc, corner and point. Where an arc has several side states, each
+state's pilot delays are scaled by the greatest at that point, and the state
+with the largest sum is run over the whole grid and written. Each arc of
 nclp_th22_1 has one side state, B low for A falling and B high for A rising.
 
 Each table of the Liberty holds the figure below, from the same transients.
@@ -1114,17 +1131,19 @@ Each table of the Liberty holds the figure below, from the same transients.
        state, one ``when`` per state, and cell_leakage_power their mean
 
 Each ngspice process runs one thread in its own run folder under
-build/char/CELL/CORNER/, and holds the seven loads of one slew as seven
-transients. Every transient is bounded by a count of 40000 time points
-(``stop after``), with a largest step of 50 ps. A failed, missing, truncated or
+build/char/CELL/CORNER/. One process holds the transients of every point that
+starts with the outputs at the same levels (the falling arcs, or the rising
+arcs, of a leaf), because one session holds one set of nodesets: two
+processes for the pilots and two for the grid, at each corner. Every transient
+is bounded by a count of 40000 time points (``stop after``), with a largest
+step of 50 ps and a step argument of 20 ps. A failed, missing, truncated or
 unparsed result stops the characteriser with an error that names the cell,
 arc, corner and grid point. Nothing is written to build/char/CELL/CORNER.json
 until every point of that corner has passed, and the Liberty and Verilog
-writers read only those files. Each run lists its processes with their wall
-and user times in build/char/CELL/CORNER.runs.txt. One process of seven
-transients (nclp_th22_1, A, 18.6 ps, typ_1p20V_25C), run alone on this
-machine, took 1.35 s of wall time, 1.29 s of user time and 0.06 s of system
-time, so it ran on one core.
+writers read only those files. Each run lists its processes in
+build/char/CELL/CORNER.runs.txt, with their points, wall, user and system
+time, ngspice's analysis time and time points, the simulated span and the
+Python time of the job.
 
 10.2 Views
 ----------
@@ -1156,22 +1175,28 @@ listed below.
      - Liberty
      - Second figure
      - Bound
-   * - Energy of Y falling from A, 96.6 ps, 23.4 fF, typ_1p20V_25C
-     - 11.40 fJ
-     - 11.40 fJ, benches/energy/th22_energy.spice
+   * - Energy of Y falling from A, 2507.4 ps, 23.4 fF, typ_1p20V_25C
+     - 14.45 fJ
+     - 14.43 fJ, benches/energy/th22_energy.spice
      - 10%
    * - Energy of Y rising from A, same point
-     - 6.26 fJ
-     - 6.30 fJ, same deck
+     - 7.13 fJ
+     - 7.17 fJ, same deck
      - 10%
    * - Input capacitance of A, typ_1p20V_25C
-     - 4.374 fF
+     - 4.368 fF
      - 4.022 fF, hand calculation (tokring/handcap.py)
      - 30%
 
 The deck integrates the supply current over each edge alone. A swap of the
-rise and fall tables would put the Liberty 45% below the deck on the falling
-edge and 81% above it on the rising edge. The hand calculation sums, for
+rise and fall tables would put the Liberty 51% below the deck on the falling
+edge and 102% above it on the rising edge. The point lies off the tables'
+diagonal (index 6, 1), so a table written transposed fails as well: at
+index 1, 6 the falling table holds 11.55 fJ, 20% below the deck, and the
+rising one 6.59 fJ, 8% below. Before this change the point was 96.6 ps and
+23.4 fF (index 1, 1), where a transposed table reads the same value and
+passes; tests/test_energy_split.py now transposes the built tables and
+expects the comparison to fail. The hand calculation sums, for
 the four devices whose gate is A, the channel, overlap and fringe capacitance
 from the kit's PSP parameters and effective lengths, plus 1.674 fF of
 extracted wiring on A. It leaves out the bias dependence of the gate charge.
@@ -1442,39 +1467,166 @@ flow alone 266 s. The flow takes longer than in the block's first form
 (226 s on two cores alone), because its core grew to 161 um for the adder's
 flip-flops.
 
-The characterisation of each leaf is given below, in core-seconds for both
-corners together. A point is one grid point of one transient, which carries
-the DATA and the spacer arc of one input, and the points of the multi-input
-leaves cost more because each transient first walks the other inputs into
-the side state.
+12.1 Where the characterisation's time goes
+-------------------------------------------
+
+The figures below are the characteriser's own logs (build/char/CELL/CORNER.runs.txt)
+of two runs of ``make -j2 characterise`` on this machine restricted to two
+cores with ``taskset -c 0,1``, on 2026-12-21: one of the characteriser of
+commit 9a3d239 and one of this change's. A table point is one grid point of
+one arc. Core-seconds are ngspice's user and system time.
 
 .. list-table::
    :header-rows: 1
 
    * - Leaf
      - Table points
-     - Core-seconds
-     - Core-seconds a point
+     - Before: core-s (a point)
+     - After: core-s (a point)
    * - nclp_th12_1
-     - 196
-     - 26.8
-     - 0.14
-   * - nclp_th22_1
-     - 196
-     - 58.1
-     - 0.30
-   * - nclp_th23_1
-     - 318
-     - 146.7
-     - 0.46
-   * - nclp_th34w2_1
-     - 440
-     - 352.4
-     - 0.80
-   * - nclp_th44_1
      - 392
-     - 314.2
-     - 0.80
+     - 15.4 (0.039)
+     - 12.0 (0.031)
+   * - nclp_th22_1
+     - 392
+     - 38.7 (0.099)
+     - 17.8 (0.045)
+   * - nclp_th23_1
+     - 588
+     - 121.1 (0.206)
+     - 46.4 (0.079)
+   * - nclp_th34w2_1
+     - 784
+     - 239.3 (0.305)
+     - 93.3 (0.119)
+   * - nclp_th44_1
+     - 784
+     - 189.0 (0.241)
+     - 85.3 (0.109)
+   * - All five, two corners
+     - 2940
+     - 603.5 (10.1 core-minutes)
+     - 254.8 (4.2 core-minutes), 42% of before
+
+Where it went before, read from that run's logs and waveforms:
+
+- ngspice took almost all of it. Reading and measuring the waveforms of one
+  process of seven transients took 0.06 s of Python against about 4 s of
+  ngspice. Each of the 292 processes spent 0.17 s loading the kit's models.
+- The side-state search (the extreme points of arcs with several side
+  states) took 48 core-s, 8%; the full grids took 545 core-s; the leakage
+  operating points 11 core-s.
+- Time went with time points, at about 0.2 ms each, and most time points
+  were not on a measured edge. In one transient of nclp_th34w2_1 (329.4 ps,
+  slow corner), four of the six edges only moved side inputs. Each 50 ps
+  side-input ramp took about 40 time points, and each edge's fixed settling
+  (1 ns plus 30 ps per femtofarad) took 20 to 220 more at the 50 ps step
+  limit, so that 1 fF took 555 time points over 7.8 ns and 300 fF took 1604
+  over 61.6 ns. nclp_th44_1 moved three side inputs before each measured
+  edge. The waveforms of the grids held 1.26 million time points.
+
+What this change did, by the same logs:
+
+- Each edge starts from the side state's operating point, so no side input
+  moves: nclp_th44_1 took 784 transients of about 230 time points, one edge
+  each, where it took 392 of about 1230, two edges each.
+- The windows end when the output and the currents have settled (Section
+  10.1), not after a fixed time. Read off the old waveforms, the least
+  window in which the output has settled within 0.05% of VDD before its last
+  fifth is 0.3 to 0.65 of the old one at the typical corner and 0.45 to 0.92
+  at the slow corner.
+- One ngspice process for all points that start from the same output level:
+  50 processes in all, where there were 292.
+- The pilots take 16.6 core-s, the grids 227.1, points run again 0.6 and the
+  leakage 10.4. The jobs' Python took 6.5 s of CPU in all.
+
+12.2 What the change moved
+--------------------------
+
+``benches/characterisation/compare.py`` compares every table entry of the
+Liberty files before and after. The largest change of each kind is below, in
+per cent; the delay column also gives how many of the leaf's delay entries
+moved by more than 1% or 0.5 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf, corner
+     - Delay
+     - Slew
+     - Energy
+     - Capacitance
+   * - nclp_th12_1, typ
+     - 1.37 (35 of 196)
+     - 1.05
+     - 2.62
+     - 1.78
+   * - nclp_th12_1, slow
+     - 1.31
+     - 1.10
+     - 7.56
+     - 1.74
+   * - nclp_th22_1, typ
+     - 1.08 (87 of 196)
+     - 0.61
+     - 1.50
+     - 1.03
+   * - nclp_th22_1, slow
+     - 0.97
+     - 0.70
+     - 7.25
+     - 0.87
+   * - nclp_th23_1, typ
+     - 3.05 (245 of 294)
+     - 10.00
+     - 3.72
+     - 1.26
+   * - nclp_th23_1, slow
+     - 2.87
+     - 8.31
+     - 7.30
+     - 1.07
+   * - nclp_th34w2_1, typ
+     - 3.41 (271 of 392)
+     - 5.55
+     - 4.28
+     - 1.89
+   * - nclp_th34w2_1, slow
+     - 3.43
+     - 4.33
+     - 8.82
+     - 1.06
+   * - nclp_th44_1, typ
+     - 2.95
+     - 1.57
+     - 3.57
+     - 3.04
+   * - nclp_th44_1, slow
+     - 2.86
+     - 1.85
+     - 9.03
+     - 2.14
+
+Most of the delays moved by more than the issue's 1% or 0.5 ps, almost all
+of them slower, and the cause is the start of the transient, not the new
+windows. The delay that moved most in each leaf and corner was run again
+with a 5 ps largest step and four times the pilot's window
+(``compare.py --reference``); each agrees with the new table within 0.02%
+and differs from the old one as much as the table does. That run shares the
+new start, so it shows the new windows and steps converged, and says nothing
+of the start. For the start, the old characteriser was run once more at the
+entry that moved most (nclp_th34w2_1, D rising, 96.6 ps, 1 fF, typical), with
+the side inputs left to settle for 1, 10 and 100 ns: 207.3, 209.3 and
+211.2 ps, against 214.4 ps from the operating point. A node inside the stack
+drifts for microseconds after the side inputs move, so the old tables held
+the cell 1 ns plus 30 ps per femtofarad into that drift, a time that grew
+with the load. The new tables take the side state settled, which is the
+slowest case found here. The rise energies at heavy loads changed most
+(up to 9%): they are the small difference of the supply's energy and the
+load's C·VDD\ :sup:`2`, and the old windows ended while the output was still
+within 0.03% of VDD of its rail, with the load's last current counted as
+standing current.
+
 
 The five leaves take 15.0 of the 16 core-minutes that the plan gives to the
 characterisation of all seven, so the register bits of the next step will

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -23,9 +24,13 @@ def th22():
     return function.cell("nclp_th22_1")
 
 
-def th22_pairs(cell):
-    arcs = {arc.name: arc for arc in cell.arcs()}
-    return [(arcs[name], arcs[name].side_states[0]) for name in ("A_fall-Y_fall", "A_rise-Y_rise")]
+def th22_arc(cell, name="A_fall-Y_fall"):
+    return next(arc for arc in cell.arcs() if arc.name == name)
+
+
+def th22_point(cell, slew, load, name="A_fall-Y_fall"):
+    arc = th22_arc(cell, name)
+    return characterise.Point(arc, tuple(arc.side_states[0].items()), slew, load)
 
 
 # ------------------------------------------------------------------
@@ -50,7 +55,7 @@ def test_points_just_off_the_grid_are_refused(slew, load, words):
 
 def test_job_refuses_a_point_off_the_grid(tmp_path):
     cell = th22()
-    job = characterise.Job(cell, TYPICAL, NETLIST, tmp_path, th22_pairs(cell), 0.0186, [0.001, 0.31], "off")
+    job = characterise.Job(cell, TYPICAL, NETLIST, tmp_path, [th22_point(cell, 0.0186, 0.001), th22_point(cell, 0.0186, 0.31)], "off")
     with pytest.raises(CharacterisationError, match="load 0.31 pF"):
         job.run()
 
@@ -87,16 +92,163 @@ def test_missing_corner_file_fails(tmp_path):
 # Stimulus
 # ------------------------------------------------------------------
 
-def test_plan_moves_the_side_input_first():
+def test_plan_starts_in_the_side_state():
     cell = th22()
-    stimulus = characterise.plan(cell, th22_pairs(cell), 0.0966, 0.3)
-    assert stimulus.start == (1, 1)
-    moves = [(event.pin, event.level, event.arc.name if event.arc else None) for event in stimulus.events]
-    assert moves == [("B", 0, None), ("A", 0, "A_fall-Y_fall"), ("B", 1, None), ("A", 1, "A_rise-Y_rise")]
-    times = [event.time_ns for event in stimulus.events]
-    settle = characterise.SETTLE_NS + characterise.SETTLE_NS_PER_PF * 0.3
-    assert all(later - earlier > settle for earlier, later in zip(times, times[1:]))
-    assert stimulus.end_ns > times[-1] + settle
+    stimulus = characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0966, 0.3)
+    assert (stimulus.start, stimulus.outputs) == ((1, 0), (1,))
+    [event] = stimulus.events
+    assert (event.moves, event.outputs, event.arc.name) == ((("A", 0),), (0,), "A_fall-Y_fall")
+    assert event.start_ns == pytest.approx(characterise.LEAD_NS)
+    assert event.settle_ns == pytest.approx(characterise.pilot_settle_ns(0.3))
+    assert stimulus.end_ns == pytest.approx(characterise.LEAD_NS + characterise.ramp_ns(0.0966) + event.settle_ns)
+
+
+def test_plan_takes_a_given_settling_time():
+    cell = th22()
+    stimulus = characterise.plan(cell, th22_arc(cell, "A_rise-Y_rise"), {"B": 1}, 0.0966, 0.3, 0.7)
+    assert (stimulus.start, stimulus.outputs) == ((0, 1), (0,))
+    assert stimulus.events[0].settle_ns == 0.7
+
+
+def test_plan_refuses_a_side_state_that_moves_nothing():
+    cell = th22()
+    with pytest.raises(CharacterisationError, match="no stable state is the side state"):
+        characterise.plan(cell, th22_arc(cell), {"B": 2}, 0.0966, 0.3)
+
+
+def test_points_split_by_the_levels_they_start_from():
+    cell = th22()
+    points = [th22_point(cell, 0.0186, 0.001, name) for name in ("A_fall-Y_fall", "A_rise-Y_rise", "B_fall-Y_fall")]
+    groups = characterise.by_start(cell, points)
+    assert {outputs: [point.arc.name for point in group] for outputs, group in groups.items()} == {
+        (1,): ["A_fall-Y_fall", "B_fall-Y_fall"], (0,): ["A_rise-Y_rise"]}
+
+
+def test_deck_refuses_transients_from_unlike_levels(tmp_path):
+    cell = th22()
+    stimuli = [characterise.plan(cell, th22_arc(cell, name), side, 0.0186, 0.001)
+               for name, side in (("A_fall-Y_fall", {"B": 0}), ("A_rise-Y_rise", {"B": 1}))]
+    with pytest.raises(CharacterisationError, match="outputs alike"):
+        characterise.transient_deck(cell, TYPICAL, NETLIST, stimuli, [0.001, 0.001], "point")
+
+
+# ------------------------------------------------------------------
+# Settling windows
+# ------------------------------------------------------------------
+
+def test_predicted_window_leaves_a_fifth_for_the_tail():
+    settles = characterise.settle_model([{"settle_ns": 0.1}, {"settle_ns": 3.1}])
+    # heavy point: 1.25 * (ramp/2 + 3.1) over 0.8, less the ramp
+    ramp = characterise.ramp_ns(2.5074)
+    assert settles(2.5074, 0.3) == pytest.approx(1.25 * (ramp / 2 + 3.1) / 0.8 - ramp)
+    # halfway in load, halfway in settling time
+    middle = (0.001 + 0.3) / 2
+    ramp = characterise.ramp_ns(0.0186)
+    assert settles(0.0186, middle) == pytest.approx(1.25 * (ramp / 2 + 1.6) / 0.8 - ramp)
+
+
+def test_predicted_window_covers_a_slow_ramp():
+    settles = characterise.settle_model([{"settle_ns": 0.05}, {"settle_ns": 0.06}])
+    ramp = characterise.ramp_ns(2.5074)
+    # the ramp and LEAST_SETTLE_NS must end before the tail
+    assert settles(2.5074, 0.001) == pytest.approx((ramp + characterise.LEAST_SETTLE_NS) / 0.8 - ramp)
+
+
+def test_settled_at_interpolates_the_entry_into_the_band():
+    times = np.array([0, 1, 2, 3, 4], float)
+    values = np.array([0.0, 0.5, 0.9, 0.99, 1.0])
+    assert characterise.settled_at(times, values, 1.0, 0.05, 0, 4) == pytest.approx(2 + 0.05 / 0.09)
+    assert characterise.settled_at(times, values, 1.0, 0.2, 0, 4) == pytest.approx(1 + 0.3 / 0.4)
+    assert characterise.settled_at(times, values, 1.0, 2.0, 0, 4) == 0
+
+
+def test_settled_at_is_none_outside_the_band_at_the_end():
+    times = np.array([0, 1, 2], float)
+    assert characterise.settled_at(times, np.array([0.0, 0.5, 0.94]), 1.0, 0.05, 0, 2) is None
+    assert characterise.settled_at(times, np.array([0.0, 0.5, 0.96]), 1.0, 0.05, 0, 2) == pytest.approx(1 + 0.45 / 0.46)
+
+
+def test_settled_at_needs_time_points():
+    with pytest.raises(CharacterisationError, match="no time point inside the window"):
+        characterise.settled_at(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 1.0, 0.05, 2, 3)
+
+
+def edge_waves(cell, stimulus, settled_ns, drift_a=0.0, tail_points=400):
+    """TH22 waveforms whose Y falls at the input's 50% and enters the band at settled_ns after it.
+
+    The supply current is a pulse during the edge and a ramp of drift_a across the last fifth.
+    """
+    event = stimulus.events[0]
+    start, stop = event.start_ns * 1e-9, event.stop_ns * 1e-9
+    times = np.linspace(0, stop, 20001)
+    vdd, band = TYPICAL.vdd, characterise.BAND_SHARE * TYPICAL.vdd
+    enter = (event.time_ns + settled_ns) * 1e-9
+    output = np.where(times < event.time_ns * 1e-9, vdd, np.where(times < enter, 2 * band, 0.0))
+    supply = np.full_like(times, -1e-10)
+    supply[(times >= start) & (times < event.time_ns * 1e-9)] -= 1e-4
+    tail = stop - characterise.STANDING_SHARE * (stop - start)
+    supply += np.where(times > tail, -drift_a * (times - tail) / (stop - tail), 0.0)
+    zero = np.zeros_like(times)
+    return times, dict(zip(PROBES, [zero + vdd, zero, output, zero, zero, supply]))
+
+
+@pytest.mark.parametrize("share, settled", [(0.999, True), (1.001, False)])
+def test_output_entering_the_band_at_the_tail_start(share, settled):
+    cell = th22()
+    stimulus = characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0186, 0.001, 2.0)
+    event = stimulus.events[0]
+    tail = event.stop_ns - characterise.STANDING_SHARE * (event.stop_ns - event.start_ns)
+    times, waves = edge_waves(cell, stimulus, (tail - event.time_ns) * share)
+    found = characterise.unsettled(cell, TYPICAL, stimulus, 0.001, times, waves)
+    assert found == ([] if settled else [(0, "Y")])
+
+
+def test_drifting_supply_just_past_its_limit_is_unsettled():
+    cell = th22()
+    stimulus = characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0186, 0.001, 2.0)
+    event = stimulus.events[0]
+    times, waves = edge_waves(cell, stimulus, 0.05)
+    start, stop = event.start_ns * 1e-9, event.stop_ns * 1e-9
+    edge = characterise.charge(times, waves["i(vvdd)"], start, stop)
+    allowed = max(characterise.CHARGE_SHARE * abs(edge), characterise.CHARGE_FLOOR_FC * 1e-15)
+    # a straight drift across the tail moves the two halves' means apart by half its height
+    limit = allowed / (stop - start) * 2
+    for factor, settled in ((0.98, True), (1.02, False)):
+        times, waves = edge_waves(cell, stimulus, 0.05, drift_a=limit * factor)
+        found = characterise.unsettled(cell, TYPICAL, stimulus, 0.001, times, waves)
+        assert found == ([] if settled else [(0, "the current of VDD")]), factor
+
+
+def test_output_that_never_settles_names_cell_arc_corner_and_point(monkeypatch, tmp_path):
+    cell = th22()
+    calls = []
+
+    def never(folder, name, deck):
+        calls.append(deck)
+        stimuli = [characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0966, 0.0234, 0.2 * 2 ** len(calls))]
+        stop = float(re.search(r"tran 1p (\S+)n", deck).group(1))
+        times = np.linspace(0, stop * 1e-9, 2001)
+        rows = [[moment, TYPICAL.vdd, 0, TYPICAL.vdd if moment < 0.3e-9 else 0.1, 0, 0, -1e-10] for moment in times]
+        write_waves(folder / "point.0.txt", rows)
+        return "Transient timepoints = 10\nTransient analysis time = 0.01\n", {"wall_s": 0, "user_s": 0, "system_s": 0}
+
+    monkeypatch.setattr(characterise, "ngspice", never)
+    job = characterise.Job(cell, TYPICAL, NETLIST, tmp_path, [th22_point(cell, 0.0966, 0.0234)], "never", lambda point: 0.2)
+    with pytest.raises(CharacterisationError, match=r"nclp_th22_1 at typ_1p20V_25C, slew 0.0966 ns, load 0.0234 pF, "
+                                                    r"A_fall-Y_fall: Y has not settled .* after 4 runs"):
+        job.run()
+    assert len(calls) == characterise.MOST_TRIES
+    stops = [float(re.search(r"tran 1p (\S+)n", deck).group(1)) for deck in calls]
+    assert all(later > 1.9 * earlier - characterise.LEAD_NS for earlier, later in zip(stops, stops[1:]))
+
+
+def test_lost_held_state_at_the_start_fails():
+    cell = th22()
+    stimulus = characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0186, 0.001)
+    times = np.linspace(0, 1e-9, 3)
+    waves = dict(zip(PROBES, [times * 0] * 6))
+    with pytest.raises(CharacterisationError, match=r"lost the held state: Y is 0 V where A&!B&Y holds it at 1.2 V"):
+        characterise.check_start(cell, TYPICAL, stimulus, waves)
 
 
 def test_ramp_spans_the_whole_swing():
@@ -124,25 +276,17 @@ def test_slowest_needs_candidates():
 
 
 @pytest.mark.parametrize("slow", [0, 1])
-def test_choice_of_side_state_for_th23(monkeypatch, tmp_path, slow):
+def test_choice_of_side_state_for_th23(slow):
     cell = function.cell("nclp_th23_1", LEAVES)
+    tried = {}
+    for arc in cell.arcs():
+        tried[arc.name] = [[{"delay_ns": (0.2 if index == slow else 0.1) * scale} for scale in (1, 10)]
+                           for index, _ in enumerate(arc.side_states)]
+    chosen = characterise.choose_states(cell, tried)
     falling = next(arc for arc in cell.arcs() if arc.name == "A_fall-Y_fall")
-    slower = falling.side_states[slow]
-
-    def fake_pool(jobs, workers):
-        results = []
-        for job in jobs:
-            point = []
-            for arc, state in job.pairs:
-                delay = 0.2 if state == slower else 0.1
-                point.append({"arc": arc.name, "delay_ns": delay * (1 + 9 * (job.slew_ns > 1))})
-            results.append(([point], {"points": 1, "job": job.tag, "wall_s": 0, "user_s": 0, "system_s": 0}))
-        return results
-
-    monkeypatch.setattr(characterise, "pool", fake_pool)
-    chosen = characterise.choose_states(cell, TYPICAL, NETLIST, tmp_path, 1, [])
-    assert chosen["A_fall-Y_fall"] == slower
-    assert chosen["A_rise-Y_rise"] == {"B": 1, "C": 1}
+    assert len(falling.side_states) == 2
+    assert chosen["A_fall-Y_fall"] == slow
+    assert chosen["A_rise-Y_rise"] == 0
 
 
 # ------------------------------------------------------------------
@@ -207,53 +351,65 @@ def test_charge_less_standing_current():
     assert characterise.charge(times, current, 0, 10e-9) == pytest.approx(1e-12, rel=1e-2)
 
 
-def synthetic(cell, load_pf, delays, transitions, charges):
-    """Waveforms of a TH22 run with straight output edges and square supply pulses of known charge."""
-    stimulus = characterise.plan(cell, th22_pairs(cell), 0.0966, load_pf)
-    times = np.linspace(0, stimulus.end_ns * 1e-9, 200001)
+def test_charge_holds_the_last_point_before_the_window_end():
+    # a time point 4 fs after the end already carries the next edge's current
+    times = np.array([0, 5e-9, 10e-9 + 4e-15, 11e-9])
+    current = np.array([-1e-9, -1e-9, -1e-3, -1e-3])
+    assert characterise.charge(times, current, 0, 10e-9) == pytest.approx(0, abs=1e-20)
+
+
+def test_standing_current_leaves_out_the_load():
+    # a supply that charges a 10 fF load by 1 mV over 1 ns while 1 nA leaks
+    times = np.linspace(0, 1e-9, 11)
+    volts = np.linspace(1.199, 1.2, 11)
+    current = -(1e-9 + 10e-15 * 1e-3 / 1e-9) * np.ones_like(times)
+    assert characterise.standing(times, current, 0, 1e-9, (10e-15, volts)) == pytest.approx(1e-9)
+    assert characterise.standing(times, current, 0, 1e-9) == pytest.approx(11e-9)
+
+
+def synthetic(cell, load_pf, delay, transition, pulse, name="A_fall-Y_fall", side=None):
+    """Waveforms of one TH22 edge with a straight output edge and a square supply pulse of known charge."""
+    side = side or ({"B": 0} if name == "A_fall-Y_fall" else {"B": 1})
+    stimulus = characterise.plan(cell, th22_arc(cell, name), side, 0.0186, load_pf, 1.0)
+    event = stimulus.events[0]
+    times = np.linspace(0, stimulus.end_ns * 1e-9, 100001)
     vdd = TYPICAL.vdd
-    output = np.full_like(times, vdd)
+    rising = event.arc.output_edge == "rise"
+    middle = (event.time_ns + delay) * 1e-9
+    span = transition / 0.6 * 1e-9
+    share = np.clip((times - middle + span / 2) / span, 0, 1)
+    output = (share if rising else 1 - share) * vdd
     supply = np.full_like(times, -1e-10)
-    inputs = {name: np.full_like(times, vdd) for name in cell.inputs}
-    measured = [event for event in stimulus.events if event.arc]
-    for event in stimulus.events:
-        half = characterise.ramp_ns(event.slew_ns) / 2 * 1e-9
-        start, stop = event.time_ns * 1e-9 - half, event.time_ns * 1e-9 + half
-        share = np.clip((times - start) / (stop - start), 0, 1)
-        inputs[event.pin] = np.where(times < start, inputs[event.pin], inputs[event.pin] + (event.level * vdd - inputs[event.pin]) * share)
-    for event, delay, transition, pulse in zip(measured, delays, transitions, charges):
-        rising = event.arc.output_edge == "rise"
-        middle = (event.time_ns + delay) * 1e-9
-        span = transition / 0.6 * 1e-9
-        share = np.clip((times - middle + span / 2) / span, 0, 1)
-        edge = share if rising else 1 - share
-        output = np.where(times < middle - span / 2, output, edge * vdd)
-        window = (times >= middle - span / 2) & (times < middle + span / 2)
-        supply[window] -= pulse / span
-    columns = [inputs["A"], inputs["B"], output, np.zeros_like(times), np.zeros_like(times), supply]
-    return stimulus, times, dict(zip(PROBES, columns))
+    window = (times >= middle - span / 2) & (times < middle + span / 2)
+    supply[window] -= pulse / span
+    pin = np.zeros_like(times)
+    ramp = (times >= event.start_ns * 1e-9) & (times < (event.start_ns + characterise.ramp_ns(event.slew_ns)) * 1e-9)
+    pin[ramp] = -4e-15 * vdd / (characterise.ramp_ns(event.slew_ns) * 1e-9)
+    zero = np.zeros_like(times)
+    return stimulus, times, dict(zip(PROBES, [zero, zero, output, pin, zero, supply]))
 
 
 def test_measure_reads_known_edges():
     cell, load = th22(), 0.01
-    charges = (9e-15, 20e-15)
-    stimulus, times, waves = synthetic(cell, load, (0.150, 0.110), (0.060, 0.080), charges)
-    found = {entry["arc"]: entry for entry in characterise.measure(cell, TYPICAL, stimulus, load, times, waves, "here")}
-    falling, rising = found["A_fall-Y_fall"], found["A_rise-Y_rise"]
+    stimulus, times, waves = synthetic(cell, load, 0.150, 0.060, 9e-15)
+    [falling] = characterise.measure(cell, TYPICAL, stimulus, load, times, waves, "here")
     assert falling["delay_ns"] == pytest.approx(0.150, abs=1e-4)
-    assert rising["delay_ns"] == pytest.approx(0.110, abs=1e-4)
     assert falling["transition_ns"] == pytest.approx(0.060, abs=1e-4)
-    assert rising["transition_ns"] == pytest.approx(0.080, abs=1e-4)
     assert falling["energy_pj"] == pytest.approx(1.2 * 9e-3, rel=1e-2)
+    assert falling["capacitance_pf"] == pytest.approx(0.004, rel=1e-2)
+    stimulus, times, waves = synthetic(cell, load, 0.110, 0.080, 20e-15, "A_rise-Y_rise")
+    [rising] = characterise.measure(cell, TYPICAL, stimulus, load, times, waves, "here")
+    assert rising["delay_ns"] == pytest.approx(0.110, abs=1e-4)
+    assert rising["transition_ns"] == pytest.approx(0.080, abs=1e-4)
     assert rising["energy_pj"] == pytest.approx(1.2 * 20e-3 - load * 1.2 ** 2, rel=1e-2)
 
 
 def test_measure_names_the_point_when_the_output_stays():
     cell, load = th22(), 0.01
-    stimulus, times, waves = synthetic(cell, load, (0.150, 0.110), (0.060, 0.080), (1e-15, 1e-15))
+    stimulus, times, waves = synthetic(cell, load, 0.150, 0.060, 1e-15)
     waves["v(y)"] = np.full_like(times, TYPICAL.vdd)
-    with pytest.raises(CharacterisationError, match="nclp_th22_1 at typ, slew 0.0966 ns, load 0.01 pF, A_fall-Y_fall"):
-        characterise.measure(cell, TYPICAL, stimulus, load, times, waves, "nclp_th22_1 at typ, slew 0.0966 ns, load 0.01 pF")
+    with pytest.raises(CharacterisationError, match="nclp_th22_1 at typ, slew 0.0186 ns, load 0.01 pF, A_fall-Y_fall"):
+        characterise.measure(cell, TYPICAL, stimulus, load, times, waves, "nclp_th22_1 at typ, slew 0.0186 ns, load 0.01 pF")
 
 
 # ------------------------------------------------------------------
@@ -263,41 +419,57 @@ def test_measure_names_the_point_when_the_output_stays():
 def test_transient_past_its_step_count_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "MOST_STEPS", 40)
     cell = th22()
-    job = characterise.Job(cell, TYPICAL, NETLIST, tmp_path, th22_pairs(cell), 0.0966, [0.01], "bounded")
-    with pytest.raises(CharacterisationError, match="load 0.01 pF, A_fall-Y_fall and A_rise-Y_rise: .*within its bound of 40 steps"):
+    job = characterise.Job(cell, TYPICAL, NETLIST, tmp_path, [th22_point(cell, 0.0966, 0.01)], "bounded")
+    with pytest.raises(CharacterisationError, match="slew 0.0966 ns, load 0.01 pF, A_fall-Y_fall: .*within its bound of 40 steps"):
         job.run()
 
 
 def test_missing_point_names_cell_corner_arc_and_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "ngspice", lambda folder, name, deck: (
+        "Transient timepoints = 1\nTransient analysis time = 0\n", {"wall_s": 0, "user_s": 0, "system_s": 0}))
+    cell = th22()
+    job = characterise.Job(cell, TYPICAL, NETLIST, tmp_path, [th22_point(cell, 0.0966, 0.0234)], "missing")
+    with pytest.raises(CharacterisationError, match=r"nclp_th22_1 at typ_1p20V_25C, slew 0.0966 ns, load 0.0234 pF, "
+                                                    r"A_fall-Y_fall: .*point.0.txt: ngspice wrote no waveform"):
+        job.run()
+
+
+def test_session_without_usage_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "ngspice", lambda folder, name, deck: ("", {"wall_s": 0, "user_s": 0, "system_s": 0}))
     cell = th22()
-    job = characterise.Job(cell, TYPICAL, NETLIST, tmp_path, th22_pairs(cell), 0.0966, [0.0234], "missing")
-    with pytest.raises(CharacterisationError, match=r"nclp_th22_1 at typ_1p20V_25C, slew 0.0966 ns, load 0.0234 pF, "
-                                                    r"A_fall-Y_fall and A_rise-Y_rise: .*point.0.txt: ngspice wrote no waveform"):
+    job = characterise.Job(cell, TYPICAL, NETLIST, tmp_path, [th22_point(cell, 0.0966, 0.0234)], "usage")
+    with pytest.raises(CharacterisationError, match=r"A_fall-Y_fall: ngspice printed no transient usage"):
+        job.run()
+
+
+def test_missing_netlist_names_cell_corner_and_arcs(tmp_path):
+    cell = th22()
+    job = characterise.Job(cell, TYPICAL, tmp_path / "absent.spice", tmp_path, [th22_point(cell, 0.0966, 0.0234)], "failed")
+    with pytest.raises(CharacterisationError, match=r"nclp_th22_1 at typ_1p20V_25C, A_fall-Y_fall: .*absent.spice: No such file"):
         job.run()
 
 
 def test_failed_ngspice_names_cell_corner_and_arcs(tmp_path):
     cell = th22()
-    job = characterise.Job(cell, TYPICAL, tmp_path / "absent.spice", tmp_path, th22_pairs(cell), 0.0966, [0.0234], "failed")
-    with pytest.raises(CharacterisationError, match=r"nclp_th22_1 at typ_1p20V_25C, slew 0.0966 ns, A_fall-Y_fall and "
-                                                    r"A_rise-Y_rise: ngspice failed in .*tran.log"):
+    netlist = tmp_path / "broken.spice"
+    netlist.write_text(NETLIST.read_text().replace("sg13_lv_nmos", "no_such_model", 1))
+    job = characterise.Job(cell, TYPICAL, netlist, tmp_path, [th22_point(cell, 0.0966, 0.0234)], "failed")
+    with pytest.raises(CharacterisationError, match=r"nclp_th22_1 at typ_1p20V_25C, A_fall-Y_fall: ngspice failed in .*tran.log"):
         job.run()
 
 
 def test_one_grid_row_runs(tmp_path):
     cell = th22()
-    job = characterise.Job(cell, TYPICAL, NETLIST, tmp_path, th22_pairs(cell), 0.0186, [0.001, 0.0234], "row")
-    results, timing = job.run()
-    assert len(results) == 2
-    for point in results:
-        delays = {entry["arc"]: entry["delay_ns"] for entry in point}
-        assert 0.02 < delays["A_fall-Y_fall"] < 1 and 0.02 < delays["A_rise-Y_rise"] < 1
-    heavier = {entry["arc"]: entry["delay_ns"] for entry in results[1]}
-    lighter = {entry["arc"]: entry["delay_ns"] for entry in results[0]}
-    assert all(heavier[name] > lighter[name] for name in heavier)
+    points = [th22_point(cell, 0.0186, load, name) for name in ("A_fall-Y_fall", "B_fall-Y_fall") for load in (0.001, 0.0234)]
+    job = characterise.Job(cell, TYPICAL, NETLIST, tmp_path, points, "row")
+    results, records = job.run()
+    assert len(results) == 4
+    for found in results:
+        assert 0.02 < found["delay_ns"] < 1 and 0 < found["settle_ns"] < 2
+    assert results[1]["delay_ns"] > results[0]["delay_ns"] and results[3]["delay_ns"] > results[2]["delay_ns"]
     # One thread: user time stays close to wall time
-    assert timing["user_s"] <= 1.2 * timing["wall_s"]
+    assert records[0]["user_s"] <= 1.2 * records[0]["wall_s"]
+    assert records[0]["timepoints"] > 100 and records[0]["points"] == 4
 
 
 def test_ngspice_error_names_the_log(tmp_path):

@@ -29,8 +29,12 @@ y_spacer            =  1.200000e+00
 DECK = {"fall": 11.4, "rise": 6.3}
 
 
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+
 class Table:
-    def __init__(self, values, slews=(0.0186, 0.0966, 0.174), loads=(0.001, 0.0234, 0.039)):
+    def __init__(self, values, slews=SLEWS, loads=LOADS):
         self.index_1 = list(slews)
         self.index_2 = list(loads)
         self.values = values
@@ -47,9 +51,15 @@ class Cell:
         return self.tables[(output, related, edge)]
 
 
-def table_with(value):
-    values = [[0.5, 0.5, 0.5], [0.5, value, 0.5], [0.5, 0.5, 0.5]]
+def table_with(value, row=6, column=1):
+    values = [[0.5] * 7 for _ in range(7)]
+    values[row][column] = value
     return Table(values)
+
+
+def transposed(table):
+    """The values mirrored on the diagonal under the same indices, as a writer that swapped them would give."""
+    return Table([list(row) for row in zip(*table.values)], table.index_1, table.index_2)
 
 
 # ------------------------------------------------------------------
@@ -161,14 +171,40 @@ def test_absent_table_reads_as_none_and_fails():
         energy.compare(DECK, liberty, "cell.lib")
 
 
+def test_deck_point_is_off_the_diagonal():
+    assert SLEWS.index(energy.SLEW_NS) != LOADS.index(energy.LOAD_PF)
+
+
+def test_transposed_tables_fail():
+    # the deck's point holds 14.4 and 7.2 fJ, the mirrored point 11.6 and 6.6 fJ, as in nclp_th22_1's tables
+    fall, rise = table_with(0.0144), table_with(0.0072)
+    fall.values[1][6], rise.values[1][6] = 0.0116, 0.0066
+    deck = {"fall": 14.4, "rise": 7.2}
+    energy.compare(deck, energy.liberty_energies(Cell({("Y", "A", "fall"): fall, ("Y", "A", "rise"): rise}), "cell.lib"), "cell.lib")
+    swapped = Cell({("Y", "A", "fall"): transposed(fall), ("Y", "A", "rise"): transposed(rise)})
+    with pytest.raises(energy.EnergyError, match="fall_power of Y related to A is 11.600 fJ"):
+        energy.compare(deck, energy.liberty_energies(swapped, "cell.lib"), "cell.lib")
+
+
+def test_transposed_liberty_fails(deck):
+    if not energy.LIBERTY.exists():
+        pytest.fail(f"{energy.LIBERTY.relative_to(energy.ROOT)} is missing")
+    from tokring.liberty import read
+
+    cell = read(energy.LIBERTY).cells[energy.CELL]
+    swapped = Cell({("Y", "A", edge): transposed(cell.power("Y", "A", edge)) for edge in ("fall", "rise")})
+    with pytest.raises(energy.EnergyError, match="_power of Y related to A"):
+        energy.compare(deck, energy.liberty_energies(swapped, energy.LIBERTY), energy.LIBERTY)
+
+
 def test_slew_off_the_grid_fails():
-    table = Table([[0.0114] * 3] * 3, slews=(0.0186, 0.097, 0.174))
-    with pytest.raises(energy.EnergyError, match="cell.lib: index_1 holds no 0.0966"):
+    table = Table([[0.0114] * 7] * 7, slews=SLEWS[:6] + (2.5,))
+    with pytest.raises(energy.EnergyError, match="cell.lib: index_1 holds no 2.5074"):
         energy.grid_value(table, "cell.lib")
 
 
 def test_load_off_the_grid_fails():
-    table = Table([[0.0114] * 3] * 3, loads=(0.001, 0.039, 0.0648))
+    table = Table([[0.0114] * 7] * 7, loads=(0.001, 0.039, 0.0648, 0.108, 0.18, 0.3, 0.5))
     with pytest.raises(energy.EnergyError, match="cell.lib: index_2 holds no 0.0234"):
         energy.grid_value(table, "cell.lib")
 

@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import itertools
 import json
 import os
 import re
@@ -29,13 +30,21 @@ DELAY_SHARE      = 0.5
 SLEW_LOW_SHARE   = 0.2
 SLEW_HIGH_SHARE  = 0.8
 QUICK_SLEW_NS    = 0.05      # side inputs, which are never measured
-LEAD_NS          = 0.2       # quiet time before the first edge
-SETTLE_NS        = 1.0       # after each ramp, plus the load's share below
-SETTLE_NS_PER_PF = 30.0
-SETTLED_SHARE    = 0.05      # an output this close to its rail has settled
-STANDING_SHARE   = 0.2       # tail of a window that gives the standing current
+LEAD_NS          = 0.1       # quiet time before the first edge
+PILOT_SETTLE_NS  = 1.0       # after each ramp of a pilot, plus the load's share below
+PILOT_SETTLE_NS_PER_PF = 30.0
+LEAST_SETTLE_NS  = 0.3       # from a measured ramp's end to its window's last fifth
+SETTLE_MARGIN    = 1.25      # a predicted window is this much longer than the pilots need
+SETTLED_SHARE    = 0.05      # an output this close to its rail has left it or reached it
+BAND_SHARE       = 0.0005    # an output this close to its level for the rest of a window has settled
+STANDING_SHARE   = 0.2       # tail of a window that gives the standing current, in which it must have settled
+CHARGE_SHARE     = 0.01      # a source's current has settled once its drift moves the edge's charge by less,
+CHARGE_FLOOR_FC  = 0.01      # or by less than this
+MOST_TRIES       = 4         # runs of one point, its window doubled after each that has not settled
 MOST_STEPS       = 40000     # time points of one transient
 MAX_STEP_NS      = 0.05
+FIRST_STEP_NS    = 0.02      # the transient's step argument; ngspice starts at a hundredth of it
+CAPACITANCE_SLEW_NS = SLEWS_NS[0]   # pin capacitance comes from the fastest edges alone
 OPTIONS          = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
 
 MODEL_LIBRARY = "cornerMOSlv.lib"
@@ -96,18 +105,48 @@ def ramp_ns(slew_ns):
 
 @dataclasses.dataclass
 class Event:
-    pin:      str
-    level:    int
-    slew_ns:  float
-    arc:      object = None      # the measured arc, or None for a side input
-    time_ns:  float = 0.0        # 50% crossing
+    moves:     tuple             # ((pin, level), ...), ramping together
+    slew_ns:   float
+    settle_ns: float             # from the end of the ramp to the start of the next
+    outputs:   tuple             # output levels once the event has settled
+    arc:       object = None     # the measured arc, or None for side inputs
+    time_ns:   float = 0.0       # 50% crossing
+
+    @property
+    def start_ns(self):
+        return self.time_ns - ramp_ns(self.slew_ns) / 2
+
+    @property
+    def stop_ns(self):
+        return self.time_ns + ramp_ns(self.slew_ns) / 2 + self.settle_ns
+
+    def describe(self):
+        if self.arc:
+            return self.arc.name
+        return "side inputs " + ", ".join(f"{pin} to {level}" for pin, level in self.moves)
 
 
 @dataclasses.dataclass
 class Stimulus:
-    start:  tuple                # input vector at the operating point
-    events: list
-    end_ns: float
+    start:   tuple               # input vector at the operating point
+    outputs: tuple               # output levels held at the operating point
+    events:  list
+
+    @property
+    def end_ns(self):
+        return self.events[-1].stop_ns
+
+    def retime(self):
+        """Place each event after the one before has had its settling time."""
+        now = LEAD_NS
+        for event in self.events:
+            event.time_ns = now + ramp_ns(event.slew_ns) / 2
+            now = event.stop_ns
+        return self
+
+
+def pilot_settle_ns(load_pf):
+    return PILOT_SETTLE_NS + PILOT_SETTLE_NS_PER_PF * load_pf
 
 
 def side_vector(cell, arc, side_state):
@@ -116,42 +155,30 @@ def side_vector(cell, arc, side_state):
     return tuple(levels[name] for name in cell.inputs)
 
 
-def plan(cell, arcs_and_states, slew_ns, load_pf):
-    """Events that take the cell into each arc's side state and then move its input, in order."""
-    index = {output.name: at for at, output in enumerate(cell.outputs)}
-    state, events = None, []
-    for arc, side_state in arcs_and_states:
-        vector, at = side_vector(cell, arc, side_state), index[arc.output]
-        before = int(arc.output_edge == "fall")
+def side_state(cell, arc, side):
+    """The reachable state with the side inputs of side and the arc's output at its starting rail."""
+    vector, at = side_vector(cell, arc, side), [output.name for output in cell.outputs].index(arc.output)
+    before = int(arc.output_edge == "fall")
+    for state in cell.stable_states():
+        if state[0] == vector and state[1][at] == before:
+            return state
+    raise CharacterisationError(f"{cell.name}: no stable state is the side state {side} of {arc.name}")
 
-        def goal(candidate, vector=vector, at=at, before=before):
-            return candidate[0] == vector and candidate[1][at] == before
 
-        entry = cell.enter(state, goal, keep=(arc.input,))
-        if entry is None:
-            raise CharacterisationError(f"{cell.name}: no way {'from the last edge ' if state else ''}"
-                                        f"into the side state of {arc.name}")
-        route, before = entry
-        if state is None:
-            start = before[0]
-        state = before
-        for after in route:
-            moved = [name for name, old, new in zip(cell.inputs, state[0], after[0]) if old != new]
-            events.append(Event(moved[0], after[0][cell.inputs.index(moved[0])], QUICK_SLEW_NS))
-            state = after
-        flipped = tuple(1 - level if name == arc.input else level for name, level in zip(cell.inputs, state[0]))
-        events.append(Event(arc.input, flipped[cell.inputs.index(arc.input)], slew_ns, arc))
-        state = (flipped, cell.step(state[1], flipped))
-        if state[1][at] != int(arc.output_edge == "rise"):
-            raise CharacterisationError(f"{cell.name}: the function table does not move {arc.output} on {arc.name}")
+def plan(cell, arc, side, slew_ns, load_pf, settle_ns=None):
+    """One edge of the arc's input from the DC operating point of its side state.
 
-    settle = SETTLE_NS + SETTLE_NS_PER_PF * load_pf
-    now = LEAD_NS
-    for event in events:
-        now += ramp_ns(event.slew_ns) / 2
-        event.time_ns = now
-        now += ramp_ns(event.slew_ns) / 2 + settle
-    return Stimulus(start, events, now)
+    settle_ns is the time left after the ramp; without it the edge gets a pilot's.
+    """
+    state = side_state(cell, arc, side)
+    flipped = tuple(1 - level if name == arc.input else level for name, level in zip(cell.inputs, state[0]))
+    after = cell.step(state[1], flipped)
+    at = [output.name for output in cell.outputs].index(arc.output)
+    if after[at] != int(arc.output_edge == "rise"):
+        raise CharacterisationError(f"{cell.name}: the function table does not move {arc.output} on {arc.name}")
+    settle = pilot_settle_ns(load_pf) if settle_ns is None else settle_ns
+    event = Event(((arc.input, flipped[cell.inputs.index(arc.input)]),), slew_ns, settle, after, arc)
+    return Stimulus(state[0], state[1], [event]).retime()
 
 
 def pwl_points(cell, stimulus, vdd):
@@ -160,10 +187,11 @@ def pwl_points(cell, stimulus, vdd):
     for at, name in enumerate(cell.inputs):
         level = stimulus.start[at]
         points = [(0.0, level * vdd)]
-        for event in (event for event in stimulus.events if event.pin == name):
-            half = ramp_ns(event.slew_ns) / 2
-            points += [(event.time_ns - half, level * vdd), (event.time_ns + half, event.level * vdd)]
-            level = event.level
+        for event in stimulus.events:
+            for pin, after in event.moves:
+                if pin == name:
+                    points += [(event.start_ns, level * vdd), (event.start_ns + ramp_ns(event.slew_ns), after * vdd)]
+                    level = after
         found[name] = " ".join(f"{moment:.6f}n {volts:.6g}" for moment, volts in points)
     return found
 
@@ -181,14 +209,24 @@ def header(title, corner, netlist):
 
 
 def transient_deck(cell, corner, netlist, stimuli, loads_pf, stem):
-    """One transient for each load, each with its own stimulus, in one ngspice session."""
+    """One transient for each point, each with its own stimulus, in one ngspice session.
+
+    Every stimulus starts with the outputs at the same levels, which are nodeset with the nets that
+    drive their inverters, as in the leakage deck.
+    """
+    if len({stimulus.outputs for stimulus in stimuli}) != 1:
+        raise CharacterisationError(f"{cell.name}: the transients of one session must start with the outputs alike")
     ports = " ".join(name.lower() for name in [*cell.inputs, *(output.name for output in cell.outputs)])
     first = pwl_points(cell, stimuli[0], corner.vdd)
+    inner = inverter_inputs(cell, netlist)
     lines = header(f"{cell.name} at {corner.name}", corner, netlist)
     lines += [f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
     lines += [f"v{name.lower()} {name.lower()} 0 pwl({points})" for name, points in first.items()]
     lines += [f"cload_{output.name.lower()} {output.name.lower()} 0 {loads_pf[0]:g}p" for output in cell.outputs]
     lines += [f"xdut {ports} vdd vss {cell.name}"]
+    lines += [f".nodeset v({output.name.lower()})={level * corner.vdd:g}" for output, level in zip(cell.outputs, stimuli[0].outputs)]
+    lines += [f".nodeset v(xdut.{inner[output.name].lower()})={(1 - level) * corner.vdd:g}"
+              for output, level in zip(cell.outputs, stimuli[0].outputs) if output.name in inner]
     probes = [f"v({name.lower()})" for name in cell.inputs] + [f"v({output.name.lower()})" for output in cell.outputs]
     probes += [f"i(v{name.lower()})" for name in cell.inputs] + ["i(vvdd)"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -197,15 +235,18 @@ def transient_deck(cell, corner, netlist, stimuli, loads_pf, stem):
                   for name, points in pwl_points(cell, stimulus, corner.vdd).items()]
         lines += [f"alter cload_{output.name.lower()} = {load:g}p" for output in cell.outputs]
         lines += ["delete all", f"stop after {MOST_STEPS}",
-                  f"tran 1p {stimulus.end_ns:.6f}n 0 {MAX_STEP_NS:g}n",
+                  f"tran {FIRST_STEP_NS:g}n {stimulus.end_ns:.6f}n 0 {MAX_STEP_NS:g}n",
                   f"wrdata {stem}.{at}.txt {' '.join(probes)}", "destroy all"]
-    lines += ["quit", ".endc", ".end", ""]
+    lines += ["rusage tranpoints trantime", "quit", ".endc", ".end", ""]
     return "\n".join(lines), probes
 
 
 def inverter_inputs(cell, netlist):
     """{output: the net that drives its inverter}, for outputs driven by exactly one gate net."""
-    text = Path(netlist).read_text()
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise CharacterisationError(f"{netlist}: {error.strerror}") from None
     body = re.search(rf"^\.subckt\s+{cell.name}\s.*?^\.ends", text, re.M | re.S | re.I)
     if body is None:
         raise CharacterisationError(f"{netlist}: no .subckt {cell.name}")
@@ -311,38 +352,123 @@ def crossing(times, values, level, rising, start, stop):
     return float(times[k] + share * (times[k + 1] - times[k]))
 
 
-def charge(times, current, start, stop):
+def integral(times, flowing, start, stop):
+    """Integral of a sampled quantity over [start, stop], straight between time points.
+
+    Only time points before stop count, and the last of them holds to stop, because a time point
+    at or just after stop may already carry the next edge.
+    """
+    earlier = times < stop
+    if not earlier.any() or start >= stop:
+        raise CharacterisationError("no time point before the window's end")
+    known, values = times[earlier], flowing[earlier]
+    grid = np.concatenate(([start], known[known > start], [stop]))
+    return float(np.trapezoid(np.interp(grid, known, values), grid))
+
+
+def standing(times, current, start, stop, load=None):
+    """Mean current that the source delivers over [start, stop], less the load's own current.
+
+    load is (capacitance in F, output voltage samples) for a supply that charges the load; the load
+    draws C times the output's rise over the span.
+    """
+    flowing = integral(times, -current, start, stop)
+    if load is not None:
+        capacitance, volts = load
+        flowing -= capacitance * float(np.interp(stop, times, volts) - np.interp(start, times, volts))
+    return flowing / (stop - start)
+
+
+def charge(times, current, start, stop, load=None):
     """Charge that the source delivers in [start, stop], less its standing current.
 
-    The standing current is the mean over the last fifth of the window, where the cell has settled. The sample at
-    stop itself is left out, since it may already carry the next edge.
+    The standing current is the mean over the last fifth of the window, where the cell has settled,
+    without the load's own current there (see standing).
     """
-    grid = np.union1d(times[(times > start) & (times < stop)], [start, stop])
-    flowing = -np.interp(grid, times, current)
-    tail = (grid >= stop - STANDING_SHARE * (stop - start)) & (grid < stop)
-    if tail.sum() < 2:
-        raise CharacterisationError("too few time points to find the standing current")
-    standing = float(np.trapezoid(flowing[tail], grid[tail]) / np.ptp(grid[tail]))
-    return float(np.trapezoid(flowing - standing, grid))
+    tail = stop - STANDING_SHARE * (stop - start)
+    return integral(times, -current, start, stop) - standing(times, current, tail, stop, load) * (stop - start)
+
+
+def drifting(times, current, start, stop, load=None):
+    """Charge by which the standing current of the tail's two halves differ over the whole window."""
+    tail = stop - STANDING_SHARE * (stop - start)
+    middle = (tail + stop) / 2
+    return abs(standing(times, current, tail, middle, load) - standing(times, current, middle, stop, load)) * (stop - start)
+
+
+def settled_at(times, values, level, band, start, stop):
+    """Time from which values stay within band of level up to stop, or None if they are outside it at stop.
+
+    The time is interpolated between the last time point outside the band and the next.
+    """
+    inside = np.flatnonzero((times >= start) & (times <= stop))
+    if not inside.size:
+        raise CharacterisationError("no time point inside the window")
+    away = np.abs(values[inside] - level) - band
+    if away[-1] > 0:
+        return None
+    outside = np.flatnonzero(away > 0)
+    if not outside.size:
+        return float(times[inside[0]])
+    k = inside[outside[-1]]
+    share = away[outside[-1]] / (away[outside[-1]] - away[outside[-1] + 1])
+    return float(times[k] + share * (times[k + 1] - times[k]))
+
+
+def sources(cell, corner, event, load_pf, waves):
+    """[(name, current samples, load or None)] of the supply, and of the moving input where its charge is measured."""
+    rising = event.arc.output_edge == "rise"
+    load = (load_pf * 1e-12, waves[f"v({event.arc.output.lower()})"]) if rising else None
+    found = [("VDD", waves["i(vvdd)"], load)]
+    if event.slew_ns == CAPACITANCE_SLEW_NS:
+        found.append((event.arc.input, waves[f"i(v{event.arc.input.lower()})"], None))
+    return found
+
+
+def unsettled(cell, corner, stimulus, load_pf, times, waves):
+    """[(event index, what has not settled)] for events whose window may not end yet.
+
+    A window may end once, over its last fifth, every output stays within BAND_SHARE of VDD of its
+    level, and the standing current of each measured source differs between the two halves of that
+    fifth by less than CHARGE_SHARE of the edge's charge over the whole window, or CHARGE_FLOOR_FC.
+    """
+    found = []
+    for at, event in enumerate(stimulus.events):
+        start, stop = event.start_ns * 1e-9, event.stop_ns * 1e-9
+        tail = stop - STANDING_SHARE * (stop - start)
+        for output, level in zip(cell.outputs, event.outputs):
+            reached = settled_at(times, waves[f"v({output.name.lower()})"], level * corner.vdd,
+                                 BAND_SHARE * corner.vdd, start, stop)
+            if reached is None or reached > tail:
+                found.append((at, output.name))
+                break
+        else:
+            for name, current, load in sources(cell, corner, event, load_pf, waves) if event.arc else []:
+                allowed = max(CHARGE_SHARE * abs(charge(times, current, start, stop, load)), CHARGE_FLOOR_FC * 1e-15)
+                if drifting(times, current, start, stop, load) > allowed:
+                    found.append((at, f"the current of {name}"))
+                    break
+    return found
 
 
 def measure(cell, corner, stimulus, load_pf, times, waves, where):
-    """Delay, transition, energy and input charge of every measured event."""
+    """Delay, transition, energy, input charge and settling time of every measured event."""
     vdd, found = corner.vdd, []
-    events = stimulus.events
-    for at, event in enumerate(events):
+    for event in stimulus.events:
         if event.arc is None:
             continue
         arc = event.arc
         rising = arc.output_edge == "rise"
-        half = ramp_ns(event.slew_ns) / 2
-        start = (event.time_ns - half) * 1e-9
-        stop = ((events[at + 1].time_ns - ramp_ns(events[at + 1].slew_ns) / 2) if at + 1 < len(events) else stimulus.end_ns) * 1e-9
+        start, stop = event.start_ns * 1e-9, event.stop_ns * 1e-9
         output = waves[f"v({arc.output.lower()})"]
         name = f"{where}, {arc.name}"
         if abs(np.interp(start, times, output) - (0 if rising else vdd)) > SETTLED_SHARE * vdd:
             raise CharacterisationError(f"{name}: {arc.output} is not at its starting rail when {arc.input} moves")
-        if abs(np.interp(stop, times, output) - (vdd if rising else 0)) > SETTLED_SHARE * vdd:
+        try:
+            reached = settled_at(times, output, vdd if rising else 0.0, BAND_SHARE * vdd, start, stop)
+        except CharacterisationError as error:
+            raise CharacterisationError(f"{name}: {error}") from None
+        if reached is None:
             raise CharacterisationError(f"{name}: {arc.output} does not settle before the next edge")
         middle = crossing(times, output, DELAY_SHARE * vdd, rising, start, stop)
         low = crossing(times, output, SLEW_LOW_SHARE * vdd, rising, start, stop)
@@ -350,15 +476,27 @@ def measure(cell, corner, stimulus, load_pf, times, waves, where):
         if None in (middle, low, high):
             raise CharacterisationError(f"{name}: {arc.output} never crosses its thresholds")
         try:
-            supplied = vdd * charge(times, waves["i(vvdd)"], start, stop)
-            pin_charge = charge(times, waves[f"i(v{arc.input.lower()})"], start, stop)
+            (_, supply, load), *pin = sources(cell, corner, event, load_pf, waves)
+            supplied = vdd * charge(times, supply, start, stop, load)
+            pin_charge = charge(times, pin[0][1], start, stop) if pin else float("nan")
         except CharacterisationError as error:
             raise CharacterisationError(f"{name}: {error}") from None
         energy = supplied - (load_pf * 1e-12 * vdd ** 2 if rising else 0.0)
         found.append({"arc": arc.name, "delay_ns": (middle - event.time_ns * 1e-9) * 1e9,
                       "transition_ns": abs(high - low) * 1e9, "energy_pj": energy * 1e12,
-                      "capacitance_pf": abs(pin_charge) / vdd * 1e12, "input_edge": arc.input_edge})
+                      "capacitance_pf": abs(pin_charge) / vdd * 1e12, "input_edge": arc.input_edge,
+                      "settle_ns": reached * 1e9 - event.time_ns})
     return found
+
+
+def ngspice_usage(text):
+    """Time points and analysis seconds of a session's transients, from ngspice's rusage."""
+    points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", text, re.M)
+    seconds = re.findall(r"^Transient analysis time\s*=\s*(\S+)", text, re.M)
+    try:
+        return {"timepoints": int(points[-1]), "analysis_s": float(seconds[-1])}
+    except (IndexError, ValueError):
+        raise CharacterisationError("ngspice printed no transient usage") from None
 
 
 # ------------------------------------------------------------------
@@ -366,35 +504,97 @@ def measure(cell, corner, stimulus, load_pf, times, waves, where):
 # ------------------------------------------------------------------
 
 @dataclasses.dataclass
+class Point:
+    arc:     object
+    side:    tuple         # the side inputs' levels, as (name, level) pairs
+    slew_ns: float
+    load_pf: float
+
+
+@dataclasses.dataclass
 class Job:
     cell:    object
     corner:  Corner
     netlist: Path
     folder:  Path
-    pairs:   list          # [(arc, side state)], measured in this order
-    slew_ns: float
-    loads:   list          # pF
+    points:  list          # [Point], all starting with the outputs at the same levels
     tag:     str
+    settles: object = None # settles(point) after the ramp, or None for a pilot's
+
+    def where(self, point):
+        return (f"{self.cell.name} at {self.corner.name}, slew {point.slew_ns:g} ns, load {point.load_pf:g} pF, "
+                f"{point.arc.name}")
 
     def run(self):
-        for load in self.loads:
-            check_point(self.slew_ns, load)
-        stimuli = [plan(self.cell, self.pairs, self.slew_ns, load) for load in self.loads]
-        deck, probes = transient_deck(self.cell, self.corner, self.netlist, stimuli, self.loads, "point")
-        arcs = " and ".join(arc.name for arc, _ in self.pairs)
-        try:
-            log, timing = ngspice(self.folder, "tran.spice", deck)
-        except CharacterisationError as error:
-            raise CharacterisationError(f"{self.cell.name} at {self.corner.name}, slew {self.slew_ns:g} ns, {arcs}: {error}") from None
-        results = []
-        for at, (stimulus, load) in enumerate(zip(stimuli, self.loads)):
-            where = f"{self.cell.name} at {self.corner.name}, slew {self.slew_ns:g} ns, load {load:g} pF"
+        """[measurement of each point], [one record per ngspice run].
+
+        A point whose output has not settled before the tail of its window is run again with the
+        window doubled, at most MOST_TRIES times in all.
+        """
+        for point in self.points:
+            check_point(point.slew_ns, point.load_pf)
+        stimuli = [plan(self.cell, point.arc, dict(point.side), point.slew_ns, point.load_pf,
+                        None if self.settles is None else self.settles(point)) for point in self.points]
+        results, records, waiting = [None] * len(self.points), [], list(range(len(self.points)))
+        for attempt in range(MOST_TRIES):
+            started = time.thread_time()
             try:
-                times, waves = read_waves(self.folder / f"point.{at}.txt", probes, stimulus.end_ns)
+                deck, probes = transient_deck(self.cell, self.corner, self.netlist, [stimuli[k] for k in waiting],
+                                              [self.points[k].load_pf for k in waiting], "point")
+                log, timing = ngspice(self.folder, "tran.spice", deck)
+                timing |= ngspice_usage(log)
             except CharacterisationError as error:
-                raise CharacterisationError(f"{where}, {arcs}: {error}") from None
-            results.append(measure(self.cell, self.corner, stimulus, load, times, waves, where))
-        return results, timing | {"points": len(self.loads), "job": self.tag}
+                arcs = sorted({self.points[k].arc.name for k in waiting})
+                raise CharacterisationError(f"{self.cell.name} at {self.corner.name}, {' and '.join(arcs)}: {error}") from None
+            again = []
+            for at, k in enumerate(waiting):
+                point, stimulus, where = self.points[k], stimuli[k], self.where(self.points[k])
+                try:
+                    times, waves = read_waves(self.folder / f"point.{at}.txt", probes, stimulus.end_ns)
+                    check_start(self.cell, self.corner, stimulus, waves)
+                    late = unsettled(self.cell, self.corner, stimulus, point.load_pf, times, waves)
+                except CharacterisationError as error:
+                    raise CharacterisationError(f"{where}: {error}") from None
+                if not late:
+                    results[k] = measure(self.cell, self.corner, stimulus, point.load_pf, times, waves, where)[0]
+                    continue
+                event = stimulus.events[late[0][0]]
+                if attempt + 1 == MOST_TRIES:
+                    raise CharacterisationError(f"{where}: {late[0][1]} has not settled before the last "
+                                                f"{STANDING_SHARE:.0%} of a {event.stop_ns - event.start_ns:.4g} ns window, "
+                                                f"after {MOST_TRIES} runs")
+                event.settle_ns += event.stop_ns - event.start_ns
+                stimulus.retime()
+                again.append(k)
+            records.append(timing | {"points": len(waiting), "job": self.tag if not attempt else f"{self.tag} again {attempt}",
+                                     "span_ns": sum(stimuli[k].end_ns for k in waiting),
+                                     "python_s": time.thread_time() - started})
+            waiting = again
+            if not waiting:
+                break
+        return results, records
+
+
+def levels(cell, outputs):
+    return "&".join(output.name if level else f"!{output.name}" for output, level in zip(cell.outputs, outputs))
+
+
+def by_start(cell, points):
+    """{output levels held at the start: [points]}, since one ngspice session holds one set of nodesets."""
+    groups = {}
+    for point in points:
+        state = side_state(cell, point.arc, dict(point.side))
+        groups.setdefault(state[1], []).append(point)
+    return groups
+
+
+def check_start(cell, corner, stimulus, waves):
+    """The operating point must hold the side state's outputs."""
+    for output, level in zip(cell.outputs, stimulus.outputs):
+        volts = waves[f"v({output.name.lower()})"][0]
+        if abs(volts - level * corner.vdd) > SETTLED_SHARE * corner.vdd:
+            raise CharacterisationError(f"the operating point lost the held state: {output.name} is {volts:.3g} V "
+                                        f"where {cell.state_when((stimulus.start, stimulus.outputs))} holds it at {level * corner.vdd:g} V")
 
 
 def pool(jobs, workers):
@@ -424,76 +624,87 @@ def slowest(candidates, delays):
     return int(np.argmax(scores))
 
 
-def arc_groups(cell):
-    """[(input, output, arc whose input falls or None, arc whose input rises or None)]."""
-    groups = {}
+EXTREMES = ((SLEWS_NS[0], LOADS_PF[0]), (SLEWS_NS[-1], LOADS_PF[-1]))
+
+
+def pilots(cell, corner, netlist, folder, workers, records):
+    """{arc name: [[measurement at each extreme grid point] for each side state]}, with a pilot's windows.
+
+    Every side state of every arc is run at the two extreme grid points (18.6 ps with 1 fF, and
+    2507.4 ps with 300 fF), in one ngspice session for each level that the outputs start from.
+    """
+    points = [Point(arc, tuple(side.items()), slew, load)
+              for arc in cell.arcs() for side in arc.side_states for slew, load in EXTREMES]
+    jobs = [Job(cell, corner, netlist, folder / f"pilot_{at}", group, f"pilots from {levels(cell, outputs)}")
+            for at, (outputs, group) in enumerate(by_start(cell, points).items())]
+    measured = {}
+    for job, (results, runs) in zip(jobs, pool(jobs, workers)):
+        records.extend(runs)
+        measured.update(((point.arc.name, point.side, point.slew_ns, point.load_pf), found)
+                        for point, found in zip(job.points, results))
+    return {arc.name: [[measured[arc.name, tuple(side.items()), slew, load] for slew, load in EXTREMES]
+                       for side in arc.side_states] for arc in cell.arcs()}
+
+
+def choose_states(cell, tried):
+    """{arc name: index of its slowest side state}, from the pilots' delays."""
+    chosen = {}
     for arc in cell.arcs():
-        groups.setdefault((arc.input, arc.output), {})[arc.input_edge] = arc
-    return [(key[0], key[1], edges.get("fall"), edges.get("rise")) for key, edges in groups.items()]
-
-
-def choose_states(cell, corner, netlist, folder, workers, records):
-    """{arc name: its slowest side state}, from the two extreme grid points where an arc has several."""
-    chosen, jobs, asked = {}, [], []
-    extremes = ((SLEWS_NS[0], LOADS_PF[0]), (SLEWS_NS[-1], LOADS_PF[-1]))
-    for name, output, falling, rising in arc_groups(cell):
-        arcs = [arc for arc in (falling, rising) if arc]
-        for arc in arcs:
-            if len(arc.side_states) == 1:
-                chosen[arc.name] = arc.side_states[0]
-        if all(len(arc.side_states) == 1 for arc in arcs):
-            continue
-        for trial in range(max(len(arc.side_states) for arc in arcs)):
-            pairs = [(arc, arc.side_states[trial % len(arc.side_states)]) for arc in arcs]
-            for point, (slew, load) in enumerate(extremes):
-                jobs.append(Job(cell, corner, netlist, folder / f"search_{name}_{output}_{trial}_{point}", pairs, slew, [load],
-                                f"search {name} trial {trial} point {point}"))
-                asked.append((arcs, trial, point))
-    delays = {}
-    for (arcs, trial, point), (results, timing) in zip(asked, pool(jobs, workers)):
-        records.append(timing)
-        for found in results[0]:
-            delays.setdefault(found["arc"], {}).setdefault(trial, [None, None])[point] = found["delay_ns"]
-    for name, output, falling, rising in arc_groups(cell):
-        for arc in (falling, rising):
-            if arc and arc.name not in chosen:
-                states = arc.side_states
-                tried = [delays[arc.name][trial] for trial in range(len(states))]
-                chosen[arc.name] = states[slowest(states, tried)]
+        delays = [[entry["delay_ns"] for entry in points] for points in tried[arc.name]]
+        chosen[arc.name] = slowest(arc.side_states, delays)
     return chosen
+
+
+def settle_model(pilot):
+    """settles(slew, load) after a measured ramp, from an arc's settling times at the two extreme points.
+
+    The time from the input's 50% crossing to the settled output is taken as straight in the load between the
+    pilots, and the window is made long enough for it, with a margin, and for the ramp, with LEAST_SETTLE_NS, to end
+    before the window's last fifth.
+    """
+    (_, light_load), (_, heavy_load) = EXTREMES
+    light, heavy = (entry["settle_ns"] for entry in pilot)
+
+    def settles(slew_ns, load_pf):
+        share = (load_pf - light_load) / (heavy_load - light_load)
+        after_middle = max(0.0, light + (heavy - light) * share)
+        ramp = ramp_ns(slew_ns)
+        window = max(ramp + LEAST_SETTLE_NS, SETTLE_MARGIN * (ramp / 2 + after_middle)) / (1 - STANDING_SHARE)
+        return window - ramp
+    return settles
 
 
 def characterise(cell, corner, netlist, folder, workers):
     records, started = [], time.monotonic()
-    chosen = choose_states(cell, corner, netlist, folder, workers, records)
-    jobs, groups = [], arc_groups(cell)
-    for name, output, falling, rising in groups:
-        pairs = [(arc, chosen[arc.name]) for arc in (falling, rising) if arc]
-        for row, slew in enumerate(SLEWS_NS):
-            jobs.append(Job(cell, corner, netlist, folder / f"grid_{name}_{output}_{row}", pairs, slew, list(LOADS_PF),
-                            f"grid {name} {output} slew {row}"))
-    tables = {}
-    for job, (results, timing) in zip(jobs, pool(jobs, workers)):
-        records.append(timing)
-        row = SLEWS_NS.index(job.slew_ns)
-        for column, point in enumerate(results):
-            for found in point:
-                entry = tables.setdefault(found["arc"], {key: np.full((len(SLEWS_NS), len(LOADS_PF)), np.nan)
-                                                         for key in ("delay_ns", "transition_ns", "energy_pj", "capacitance_pf")})
-                for key in entry:
-                    entry[key][row, column] = found[key]
+    tried = pilots(cell, corner, netlist, folder, workers, records)
+    chosen = choose_states(cell, tried)
+    models = {arc.name: settle_model(tried[arc.name][chosen[arc.name]]) for arc in cell.arcs()}
+    points = [Point(arc, tuple(arc.side_states[chosen[arc.name]].items()), slew, load)
+              for arc in cell.arcs() for slew in SLEWS_NS for load in LOADS_PF]
+    jobs = [Job(cell, corner, netlist, folder / f"grid_{at}", group, f"grid from {levels(cell, outputs)}",
+                lambda point: models[point.arc.name](point.slew_ns, point.load_pf))
+            for at, (outputs, group) in enumerate(by_start(cell, points).items())]
+    keys = ("delay_ns", "transition_ns", "energy_pj", "capacitance_pf")
+    tables = {arc.name: {key: np.full((len(SLEWS_NS), len(LOADS_PF)), np.nan) for key in keys} for arc in cell.arcs()}
+    for job, (results, runs) in zip(jobs, pool(jobs, workers)):
+        records.extend(runs)
+        for point, found in zip(job.points, results):
+            for key in keys:
+                tables[point.arc.name][key][SLEWS_NS.index(point.slew_ns), LOADS_PF.index(point.load_pf)] = found[key]
     arcs = []
     capacitance = {}
     for arc in cell.arcs():
-        entry = tables.get(arc.name)
-        if entry is None or any(np.isnan(values).any() for values in entry.values()):
+        entry = tables[arc.name]
+        if any(np.isnan(entry[key]).any() for key in keys[:3]) \
+                or np.isnan(entry["capacitance_pf"][SLEWS_NS.index(CAPACITANCE_SLEW_NS)]).any():
             raise CharacterisationError(f"{cell.name} at {corner.name}: {arc.name} lacks grid points")
         arcs.append({"input": arc.input, "output": arc.output, "input_edge": arc.input_edge, "output_edge": arc.output_edge,
-                     "sense": arc.sense, "when": arc.when, "side_state": chosen[arc.name],
+                     "sense": arc.sense, "when": arc.when, "side_state": arc.side_states[chosen[arc.name]],
                      "side_states_tried": len(arc.side_states),
-                     **{key: rounded(entry[key]) for key in ("delay_ns", "transition_ns", "energy_pj")}})
+                     **{key: rounded(entry[key]) for key in keys[:3]}})
         # Charge over swing with the fastest edge, as a driver sees it, over every load
-        capacitance.setdefault(arc.input, {})[arc.input_edge] = float(np.mean(entry["capacitance_pf"][0]))
+        capacitance.setdefault(arc.input, {})[arc.input_edge] = \
+            float(np.mean(entry["capacitance_pf"][SLEWS_NS.index(CAPACITANCE_SLEW_NS)]))
     leakage = leakages(cell, corner, netlist, folder / "leakage", records)
     return {"generator": "tokring.characterise", "cell": cell.name, "corner": dataclasses.asdict(corner),
             "netlist": str(netlist), "slews_ns": list(SLEWS_NS), "loads_pf": list(LOADS_PF), "arcs": arcs,
@@ -563,18 +774,26 @@ def main(argv=None):
 
 
 def summary(cell, corner, records, wall):
-    points = sum(record["points"] for record in records if record["job"] != "leakage")
+    table = sum(record["points"] for record in records if record["job"].startswith("grid") and " again " not in record["job"])
+    pilot = sum(record["points"] for record in records if record["job"].startswith("pilot") and " again " not in record["job"])
+    again = sum(record["points"] for record in records if " again " in record["job"])
     core = sum(record["user_s"] + record["system_s"] for record in records)
-    return (f"{cell.name} {corner.name}: {len(records)} ngspice runs, {points} table points, "
-            f"{core:.1f} core-s ({core / max(points, 1):.3f} a point), wall {wall:.1f} s")
+    return (f"{cell.name} {corner.name}: {len(records)} ngspice runs, {table} table points, {pilot} pilot points, "
+            f"{again} points run again, {core:.1f} core-s ({core / max(table, 1):.3f} a table point), wall {wall:.1f} s")
 
 
 def runs_text(cell, corner, records, wall, workers):
+    """One line per ngspice run: its points, times, time points and simulated span, and the Python time of its job."""
+    columns = ("points", "wall_s", "user_s", "system_s", "analysis_s", "timepoints", "span_ns", "python_s")
     lines = [f"# Generated by tokring.characterise: ngspice runs of {cell.name} at {corner.name}",
              f"# {workers} workers; {summary(cell, corner, records, wall)}",
-             f"# {'job':<36} {'points':>6} {'wall_s':>8} {'user_s':>8} {'system_s':>8}"]
-    lines += [f"{record['job']:<38} {record['points']:>6} {record['wall_s']:>8.3f} {record['user_s']:>8.3f} {record['system_s']:>8.3f}"
-              for record in records]
+             f"# {'job':<36} " + " ".join(f"{name:>10}" for name in columns)]
+    for record in records:
+        values = []
+        for name in columns:
+            value = record.get(name)
+            values.append(f"{'-':>10}" if value is None else f"{value:>10}" if isinstance(value, int) else f"{value:>10.3f}")
+        lines.append(f"{record['job']:<38} " + " ".join(values))
     return "\n".join(lines) + "\n"
 
 

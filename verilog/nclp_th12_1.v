@@ -49,8 +49,8 @@ module nclp_th12_1 (Y, A, B);
   nclp_th12_1_Y_udp state_Y (Y, A, B);
 
   specify
-    (A => Y) = (0.153929, 0.146388);
-    (B => Y) = (0.155014, 0.152662);
+    (A => Y) = (0.153935, 0.146392);
+    (B => Y) = (0.156072, 0.152662);
   endspecify
 endmodule
 

@@ -18,12 +18,12 @@ NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 LIBERTY = ROOT / "build" / "lib" / "tokring_nclp_typ_1p20V_25C.lib"
 RUNS    = ROOT / "build" / "energy"
 
-# grid point of the deck
+# grid point of the deck, off the table's diagonal (index 6, 1), so that a transposed table shows
 VDD       = 1.2
-SLEW_NS   = 0.0966
+SLEW_NS   = 2.5074
 LOAD_PF   = 0.0234
 
-# Step, window and history move the deck by 0.1%, a fivefold slew by 3.5%, the schematic netlist by 15%.
+# The deck and the table may differ by this share; the transposed table is 20% off at this point.
 TOLERANCE = 0.10
 
 FIGURES = {"fall": "energy_fall_fj", "rise": "energy_rise_fj"}
