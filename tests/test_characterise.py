@@ -226,7 +226,7 @@ def test_output_that_never_settles_names_cell_arc_corner_and_point(monkeypatch, 
     def never(folder, name, deck):
         calls.append(deck)
         stimuli = [characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0966, 0.0234, 0.2 * 2 ** len(calls))]
-        stop = float(re.search(r"tran 1p (\S+)n", deck).group(1))
+        stop = float(re.search(r"tran \S+ (\S+)n ", deck).group(1))
         times = np.linspace(0, stop * 1e-9, 2001)
         rows = [[moment, TYPICAL.vdd, 0, TYPICAL.vdd if moment < 0.3e-9 else 0.1, 0, 0, -1e-10] for moment in times]
         write_waves(folder / "point.0.txt", rows)
@@ -238,7 +238,7 @@ def test_output_that_never_settles_names_cell_arc_corner_and_point(monkeypatch, 
                                                     r"A_fall-Y_fall: Y has not settled .* after 4 runs"):
         job.run()
     assert len(calls) == characterise.MOST_TRIES
-    stops = [float(re.search(r"tran 1p (\S+)n", deck).group(1)) for deck in calls]
+    stops = [float(re.search(r"tran \S+ (\S+)n ", deck).group(1)) for deck in calls]
     assert all(later > 1.9 * earlier - characterise.LEAD_NS for earlier, later in zip(stops, stops[1:]))
 
 
