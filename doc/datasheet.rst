@@ -1142,7 +1142,7 @@ arc, corner and grid point. Nothing is written to build/char/CELL/CORNER.json
 until every point of that corner has passed, and the Liberty and Verilog
 writers read only those files. Each run lists its processes in
 build/char/CELL/CORNER.runs.txt, with their points, wall, user and system
-time, ngspice's analysis time and time points, the simulated span and the
+time, ngspice's analysis time (elapsed) and time points, the simulated span and the
 Python time of the job.
 
 10.2 Views

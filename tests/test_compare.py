@@ -62,3 +62,10 @@ def test_garbled_liberty_fails(tmp_path, capsys):
     broken.write_text("library (x) {\n  cell (y) {\n")
     assert compare.main([str(broken), str(broken)]) == 1
     assert "broken.lib" in capsys.readouterr().err
+
+
+def test_reference_without_the_characteriser_output_fails(tmp_path, monkeypatch):
+    limits = Path(__file__).resolve().parents[1] / "signoff" / "nclp.limits.toml"
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(compare.CompareError, match="nclp_th22_1/typ_1p20V_25C.json: no side state of B_fall-Y_fall"):
+        compare.reference("nclp_th22_1", "typ_1p20V_25C", ("nclp_th22_1", "delay", "Y", "B", "fall"), 1, 0, limits=limits)

@@ -5,7 +5,6 @@
 import argparse
 import concurrent.futures
 import dataclasses
-import itertools
 import json
 import os
 import re
@@ -29,7 +28,6 @@ LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 DELAY_SHARE      = 0.5
 SLEW_LOW_SHARE   = 0.2
 SLEW_HIGH_SHARE  = 0.8
-QUICK_SLEW_NS    = 0.05      # side inputs, which are never measured
 LEAD_NS          = 0.1       # quiet time before the first edge
 PILOT_SETTLE_NS  = 1.0       # after each ramp of a pilot, plus the load's share below
 PILOT_SETTLE_NS_PER_PF = 30.0
@@ -105,11 +103,11 @@ def ramp_ns(slew_ns):
 
 @dataclasses.dataclass
 class Event:
-    moves:     tuple             # ((pin, level), ...), ramping together
+    moves:     tuple             # ((pin, level),), the measured input
     slew_ns:   float
-    settle_ns: float             # from the end of the ramp to the start of the next
+    settle_ns: float             # from the end of the ramp to the end of the window
     outputs:   tuple             # output levels once the event has settled
-    arc:       object = None     # the measured arc, or None for side inputs
+    arc:       object            # the measured arc
     time_ns:   float = 0.0       # 50% crossing
 
     @property
@@ -119,11 +117,6 @@ class Event:
     @property
     def stop_ns(self):
         return self.time_ns + ramp_ns(self.slew_ns) / 2 + self.settle_ns
-
-    def describe(self):
-        if self.arc:
-            return self.arc.name
-        return "side inputs " + ", ".join(f"{pin} to {level}" for pin, level in self.moves)
 
 
 @dataclasses.dataclass
@@ -443,7 +436,7 @@ def unsettled(cell, corner, stimulus, load_pf, times, waves):
                 found.append((at, output.name))
                 break
         else:
-            for name, current, load in sources(cell, corner, event, load_pf, waves) if event.arc else []:
+            for name, current, load in sources(cell, corner, event, load_pf, waves):
                 allowed = max(CHARGE_SHARE * abs(charge(times, current, start, stop, load)), CHARGE_FLOOR_FC * 1e-15)
                 if drifting(times, current, start, stop, load) > allowed:
                     found.append((at, f"the current of {name}"))
@@ -455,8 +448,6 @@ def measure(cell, corner, stimulus, load_pf, times, waves, where):
     """Delay, transition, energy, input charge and settling time of every measured event."""
     vdd, found = corner.vdd, []
     for event in stimulus.events:
-        if event.arc is None:
-            continue
         arc = event.arc
         rising = arc.output_edge == "rise"
         start, stop = event.start_ns * 1e-9, event.stop_ns * 1e-9
@@ -490,7 +481,10 @@ def measure(cell, corner, stimulus, load_pf, times, waves, where):
 
 
 def ngspice_usage(text):
-    """Time points and analysis seconds of a session's transients, from ngspice's rusage."""
+    """Time points and analysis seconds of a session's transients, from ngspice's rusage.
+
+    ngspice's analysis time is elapsed time, so it exceeds the process's CPU time when cores are shared.
+    """
     points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", text, re.M)
     seconds = re.findall(r"^Transient analysis time\s*=\s*(\S+)", text, re.M)
     try:

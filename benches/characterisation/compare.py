@@ -13,6 +13,7 @@
 # nearer to.
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -36,9 +37,10 @@ def tables(library):
         for pin in cell.pins.values():
             for group in pin.timings:
                 for key, table in group.tables.items():
-                    kind = "delay" if key.startswith("cell_") else "slew" if key.endswith("_transition") else None
-                    if kind:
-                        found[name, kind, pin.name, group.related_pin, key.split("_")[-1] if kind == "delay" else key.split("_")[0]] = table
+                    if key.startswith("cell_"):
+                        found[name, "delay", pin.name, group.related_pin, key[len("cell_"):]] = table
+                    elif key.endswith("_transition"):
+                        found[name, "slew", pin.name, group.related_pin, key[:-len("_transition")]] = table
             for group in pin.powers:
                 for key, table in group.tables.items():
                     found[name, "energy", pin.name, group.related_pin, key.split("_")[0]] = table
@@ -88,21 +90,30 @@ def capacitance_changes(old, new):
 
 
 def reference(cell_name, corner_name, key, row, column, limits="signoff/nclp.limits.toml", out="build/compare"):
-    """Delay of one entry with a 5 ps largest step and four times the pilot's settling time."""
+    """Delay of one entry with a 5 ps largest step and four times the pilot's settling time.
+
+    The side state is the one that the characteriser chose, from build/char/CELL/CORNER.json.
+    """
     cell = function.cell(cell_name)
     corner = next(corner for corner in characterise.read_corners(limits) if corner.name == corner_name)
     _, _, output, related, edge = key
     arc = next(arc for arc in cell.arcs() if arc.output == output and arc.input == related and arc.output_edge == edge)
-    slew, load = characterise.SLEWS_NS[row], characterise.LOADS_PF[column]
-    chosen = characterise.choose_states(cell, characterise.pilots(
-        cell, corner, Path(f"build/extracted/{cell_name}.spice"), Path(out) / "pilots", 1, []))
-    side = tuple(arc.side_states[chosen[arc.name]].items())
-    characterise.MAX_STEP_NS = 0.005
-    characterise.MOST_STEPS = 400000
-    job = characterise.Job(cell, corner, Path(f"build/extracted/{cell_name}.spice"), Path(out) / cell_name,
-                           [characterise.Point(arc, side, slew, load)], "reference",
-                           lambda point: 4 * characterise.pilot_settle_ns(point.load_pf))
-    results, _ = job.run()
+    found = Path(f"build/char/{cell_name}/{corner_name}.json")
+    try:
+        written = json.loads(found.read_text())
+        side = next(entry["side_state"] for entry in written["arcs"]
+                    if entry["input"] == arc.input and entry["input_edge"] == arc.input_edge and entry["output"] == arc.output)
+    except (OSError, ValueError, KeyError, StopIteration):
+        raise CompareError(f"{found}: no side state of {arc.name}") from None
+    point = characterise.Point(arc, tuple(side.items()), characterise.SLEWS_NS[row], characterise.LOADS_PF[column])
+    job = characterise.Job(cell, corner, Path(f"build/extracted/{cell_name}.spice"), Path(out) / cell_name, [point],
+                           "reference", lambda point: 4 * characterise.pilot_settle_ns(point.load_pf))
+    steps = characterise.MAX_STEP_NS, characterise.MOST_STEPS
+    characterise.MAX_STEP_NS, characterise.MOST_STEPS = 0.005, 400000
+    try:
+        results, _ = job.run()
+    finally:
+        characterise.MAX_STEP_NS, characterise.MOST_STEPS = steps
     return results[0]["delay_ns"]
 
 
@@ -129,7 +140,11 @@ def main(argv=None):
         print(f"{cell}: " + "; ".join(words))
         if args.reference:
             _, key, row, column, before, after = largest[cell, "delay"]
-            value = reference(cell, args.reference, key, row, column)
+            try:
+                value = reference(cell, args.reference, key, row, column)
+            except (CompareError, characterise.CharacterisationError) as error:
+                print(f"compare: {error}", file=sys.stderr)
+                return 1
             nearer = "new" if abs(value - after) < abs(value - before) else "old"
             print(f"{cell}: reference {value:.5g} ns at {'/'.join(key[2:])}[{row},{column}], "
                   f"{(value / before - 1):+.2%} from old, {(value / after - 1):+.2%} from new, nearer the {nearer}")
