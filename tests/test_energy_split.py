@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from tokring.characterise import LOADS_PF, SLEWS_NS
+
 DRIVER = Path(__file__).resolve().parents[1] / "benches" / "energy" / "th22_energy.py"
 spec = importlib.util.spec_from_file_location("th22_energy", DRIVER)
 energy = importlib.util.module_from_spec(spec)
@@ -29,8 +31,8 @@ y_spacer            =  1.200000e+00
 DECK = {"fall": 11.4, "rise": 6.3}
 
 
-SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+SLEWS = SLEWS_NS
+LOADS = LOADS_PF
 
 
 class Table:
