@@ -1079,15 +1079,21 @@ characteriser, the Liberty writer and the Verilog writer all read. For every
 input and each of its edges, the side states are those settings of the other
 inputs, with the output at the opposite rail, in which that edge moves the
 output. Each edge is one transient. It starts from the DC operating point of
-the side state, with the output and the net that drives its inverter nodeset
-to the held levels, as in the leakage deck; 0.1 ns later the input ramps.
-Before this change every transient started from all inputs high and moved the
-side inputs one at a time, each with 1 ns plus 30 ps per femtofarad to
-settle, so that the cell sat in its side state for that long before the
-measured edge. Section 12.2 gives what that changed.
+a forced state (one whose outputs every input drives, reached by the fewest
+moves), the side inputs then move into the side state with 50 ps edges, all
+together where no order of them moves an output, and 1 ns after their ramp
+the measured input ramps. Before this change one transient held both edges of
+an input: the side inputs moved one at a time into the DATA arc's side state,
+the input fell, they moved into the spacer arc's side state, and the input
+rose, with 1 ns plus 30 ps per femtofarad after every edge. Section 12.2
+gives what that changed. A first form of this change started each edge from
+the side state's own operating point, with no side input moving; a stack node
+then sat at its settled level, nclp_th23_1's slew at 96.6 ps and 1 fF came
+out 8.6% slower, and signoff's arcs check failed on it.
 
-Each edge's window runs from the start of its ramp to the end of the
-transient. A window may end once, over its last fifth (the part that gives the
+The side inputs' window must see the output within 0.05% of VDD of its
+held level over its last fifth, or it is doubled as below. The measured
+edge's window runs from the start of its ramp to the end of the transient. A window may end once, over its last fifth (the part that gives the
 standing current), the output stays within 0.05% of VDD of its rail, and the
 standing current of the supply, and at 18.6 ps of the input, differs between
 the two halves of that fifth by less than 1% of the edge's charge, or 0.01 fC.
@@ -1133,8 +1139,9 @@ Each table of the Liberty holds the figure below, from the same transients.
 Each ngspice process runs one thread in its own run folder under
 build/char/CELL/CORNER/. One process holds the transients of every point that
 starts with the outputs at the same levels (the falling arcs, or the rising
-arcs, of a leaf), because one session holds one set of nodesets: two
-processes for the pilots and two for the grid, at each corner. Every transient
+arcs, of a leaf), because one session holds one set of nodesets for the
+forced state's outputs: two processes for the pilots and two for the grid, at
+each corner. Every transient
 is bounded by a count of 40000 time points (``stop after``), with a largest
 step of 50 ps and a step argument of 20 ps. A failed, missing, truncated or
 unparsed result stops the characteriser with an error that names the cell,
@@ -1180,7 +1187,7 @@ listed below.
      - 14.43 fJ, benches/energy/th22_energy.spice
      - 10%
    * - Energy of Y rising from A, same point
-     - 7.13 fJ
+     - 7.12 fJ
      - 7.17 fJ, same deck
      - 10%
    * - Input capacitance of A, typ_1p20V_25C
@@ -1192,8 +1199,8 @@ The deck integrates the supply current over each edge alone. A swap of the
 rise and fall tables would put the Liberty 51% below the deck on the falling
 edge and 102% above it on the rising edge. The point lies off the tables'
 diagonal (index 6, 1), so a table written transposed fails as well: at
-index 1, 6 the falling table holds 11.55 fJ, 20% below the deck, and the
-rising one 6.59 fJ, 8% below. Before this change the point was 96.6 ps and
+index 1, 6 the falling table holds 11.57 fJ, 20% below the deck, and the
+rising one 6.58 fJ, 8% below. Before this change the point was 96.6 ps and
 23.4 fF (index 1, 1), where a transposed table reads the same value and
 passes; tests/test_energy_split.py now transposes the built tables and
 expects the comparison to fail. The hand calculation sums, for
@@ -1471,10 +1478,11 @@ flip-flops.
 -------------------------------------------
 
 The figures below are the characteriser's own logs (build/char/CELL/CORNER.runs.txt)
-of two runs of ``make -j2 characterise`` on this machine restricted to two
-cores with ``taskset -c 0,1``, on 2026-12-21: one of the characteriser of
-commit 9a3d239 and one of this change's. A table point is one grid point of
-one arc. Core-seconds are ngspice's user and system time.
+of runs of ``make -j2 characterise`` on this machine restricted to two cores
+with ``taskset -c 0,1``, on 2026-12-21: two of the characteriser of commit
+9a3d239 (603.5 and 616.8 core-s; the table gives the first) and one of this
+change's. A table point is one grid point of one arc. Core-seconds are
+ngspice's user and system time.
 
 .. list-table::
    :header-rows: 1
@@ -1486,27 +1494,32 @@ one arc. Core-seconds are ngspice's user and system time.
    * - nclp_th12_1
      - 392
      - 15.4 (0.039)
-     - 12.0 (0.031)
+     - 9.7 (0.025)
    * - nclp_th22_1
      - 392
      - 38.7 (0.099)
-     - 17.8 (0.045)
+     - 22.9 (0.058)
    * - nclp_th23_1
      - 588
      - 121.1 (0.206)
-     - 46.4 (0.079)
+     - 63.7 (0.108)
    * - nclp_th34w2_1
      - 784
      - 239.3 (0.305)
-     - 93.3 (0.119)
+     - 111.4 (0.142)
    * - nclp_th44_1
      - 784
      - 189.0 (0.241)
-     - 85.3 (0.109)
+     - 92.2 (0.118)
    * - All five, two corners
      - 2940
      - 603.5 (10.1 core-minutes)
-     - 254.8 (4.2 core-minutes), 42% of before
+     - 299.9 (5.0 core-minutes), 0.49 to 0.50 of before
+
+The issue asked for 0.45 of before; this misses it, and signoff/pending says
+so. The first form of this change, which started each edge in its side state
+with no side input moving, took 254.8 core-s (0.42), and failed signoff's
+arcs check (Section 10.1).
 
 Where it went before, read from that run's logs and waveforms:
 
@@ -1522,109 +1535,111 @@ Where it went before, read from that run's logs and waveforms:
   side-input ramp took about 40 time points, and each edge's fixed settling
   (1 ns plus 30 ps per femtofarad) took 20 to 220 more at the 50 ps step
   limit, so that 1 fF took 555 time points over 7.8 ns and 300 fF took 1604
-  over 61.6 ns. nclp_th44_1 moved three side inputs before each measured
-  edge. The waveforms of the grids held 1.26 million time points.
+  over 61.6 ns. nclp_th44_1 moved three side inputs, one at a time, before
+  each measured edge. The waveforms of the grids held 1.26 million time
+  points.
 
 What this change did, by the same logs:
 
-- Each edge starts from the side state's operating point, so no side input
-  moves: nclp_th44_1 took 784 transients of about 230 time points, one edge
-  each, where it took 392 of about 1230, two edges each.
-- The windows end when the output and the currents have settled (Section
-  10.1), not after a fixed time. Read off the old waveforms, the least
-  window in which the output has settled within 0.05% of VDD before its last
-  fifth is 0.3 to 0.65 of the old one at the typical corner and 0.45 to 0.92
-  at the slow corner.
+- The side inputs move together and settle for 1 ns, whatever the load:
+  nclp_th44_1 took 784 transients of about 336 time points, one edge each,
+  where it took 392 of about 1230, two edges and six side-input edges each.
+- The windows of the measured edges end when the output and the currents
+  have settled (Section 10.1), not after a fixed time. Read off the old
+  waveforms, the least window in which the output has settled within 0.05%
+  of VDD before its last fifth is 0.3 to 0.65 of the old one at the typical
+  corner and 0.45 to 0.92 at the slow corner.
 - One ngspice process for all points that start from the same output level:
   50 processes in all, where there were 292.
-- The pilots take 16.6 core-s, the grids 227.1, points run again 0.6 and the
-  leakage 10.4. The jobs' Python took 6.5 s of CPU in all.
+- The pilots take 22.1 core-s, the grids 266.0, points run again 2.1 and the
+  leakage 9.9. The jobs' Python took 7.9 s of CPU in all.
 
 12.2 What the change moved
 --------------------------
 
 ``benches/characterisation/compare.py`` compares every table entry of the
 Liberty files before and after. The largest change of each kind is below, in
-per cent; the delay column also gives how many of the leaf's delay entries
-moved by more than 1% or 0.5 ps.
+per cent, with how many of the leaf's 196 to 392 delay entries moved by more
+than 1% or 0.5 ps.
 
 .. list-table::
    :header-rows: 1
 
    * - Leaf, corner
-     - Delay
+     - Delay (entries moved)
      - Slew
      - Energy
      - Capacitance
    * - nclp_th12_1, typ
-     - 1.37 (35 of 196)
+     - 1.37 (35)
      - 1.05
      - 2.62
      - 1.78
    * - nclp_th12_1, slow
-     - 1.31
+     - 1.31 (42)
      - 1.10
      - 7.56
      - 1.74
    * - nclp_th22_1, typ
-     - 1.08 (87 of 196)
-     - 0.61
-     - 1.50
-     - 1.03
+     - 0.10 (3)
+     - 0.19
+     - 0.57
+     - 0.37
    * - nclp_th22_1, slow
-     - 0.97
-     - 0.70
-     - 7.25
-     - 0.87
+     - 0.12 (42)
+     - 0.23
+     - 7.24
+     - 0.41
    * - nclp_th23_1, typ
-     - 3.05 (245 of 294)
-     - 10.00
-     - 3.72
-     - 1.26
-   * - nclp_th23_1, slow
-     - 2.87
-     - 8.31
-     - 7.30
+     - 1.95 (210)
      - 1.07
+     - 3.08
+     - 0.63
+   * - nclp_th23_1, slow
+     - 2.10 (224)
+     - 1.17
+     - 7.34
+     - 0.73
    * - nclp_th34w2_1, typ
-     - 3.41 (271 of 392)
-     - 5.55
-     - 4.28
-     - 1.89
+     - 2.59 (244)
+     - 0.29
+     - 3.31
+     - 2.16
    * - nclp_th34w2_1, slow
-     - 3.43
-     - 4.33
-     - 8.82
-     - 1.06
+     - 2.49 (281)
+     - 0.56
+     - 8.32
+     - 1.75
    * - nclp_th44_1, typ
-     - 2.95
-     - 1.57
-     - 3.57
-     - 3.04
-   * - nclp_th44_1, slow
+     - 2.60 (236)
+     - 0.65
+     - 4.13
      - 2.86
-     - 1.85
-     - 9.03
-     - 2.14
+   * - nclp_th44_1, slow
+     - 2.56 (304)
+     - 0.82
+     - 9.35
+     - 3.03
 
-Most of the delays moved by more than the issue's 1% or 0.5 ps, almost all
-of them slower, and the cause is the start of the transient, not the new
-windows. The delay that moved most in each leaf and corner was run again
-with a 5 ps largest step and four times the pilot's window
-(``compare.py --reference``); each agrees with the new table within 0.02%
-and differs from the old one as much as the table does. That run shares the
-new start, so it shows the new windows and steps converged, and says nothing
-of the start. For the start, the old characteriser was run once more at the
-entry that moved most (nclp_th34w2_1, D rising, 96.6 ps, 1 fF, typical), with
-the side inputs left to settle for 1, 10 and 100 ns: 207.3, 209.3 and
-211.2 ps, against 214.4 ps from the operating point. A node inside the stack
-drifts for microseconds after the side inputs move, so the old tables held
-the cell 1 ns plus 30 ps per femtofarad into that drift, a time that grew
-with the load. The new tables take the side state settled, which is the
-slowest case found here. The rise energies at heavy loads changed most
-(up to 9%): they are the small difference of the supply's energy and the
-load's C·VDD\ :sup:`2`, and the old windows ended while the output was still
-within 0.03% of VDD of its rail, with the load's last current counted as
+Most delay entries of the three- and four-input leaves moved by more than
+the issue's 1% or 0.5 ps, by up to 2.6%, in both senses. The largest are at
+18.6 ps and 1 fF, and they come from the history before the edge: a rising
+arc used to follow a falling edge of the same input in the same transient,
+and every edge followed the side inputs by 1 ns plus 30 ps per femtofarad;
+now each edge follows only the side inputs' move from a forced state, by
+1 ns. A node inside the stack keeps drifting for microseconds after the side
+inputs move: the old characteriser, run once at nclp_th34w2_1's D rising
+(96.6 ps, 1 fF, typical) with the side inputs left 1, 10 and 100 ns, gave
+207.3, 209.3 and 211.2 ps. nclp_th22_1, whose history is nearly the same
+both ways, moved by at most 0.12%. The entries that moved were not run again
+with a 5 ps step and long settling, except the one that moved most in each
+leaf and corner in the first form of this change, which agreed with that
+form's table within 0.02%; ``compare.py --reference`` runs it. signoff's
+arcs check, which moves the side inputs 2 ns before the edge, passes every
+leaf at both corners. The rise energies at heavy loads changed most (up to
+9%): they are the small difference of the supply's energy and the load's
+C·VDD\ :sup:`2`, the old windows ended while the output was still within
+0.03% of VDD of its rail, and the load's last current was counted as
 standing current.
 
 

@@ -92,27 +92,45 @@ def test_missing_corner_file_fails(tmp_path):
 # Stimulus
 # ------------------------------------------------------------------
 
-def test_plan_starts_in_the_side_state():
+def test_plan_moves_the_side_input_from_a_forced_state():
     cell = th22()
     stimulus = characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0966, 0.3)
-    assert (stimulus.start, stimulus.outputs) == ((1, 0), (1,))
-    [event] = stimulus.events
-    assert (event.moves, event.outputs, event.arc.name) == ((("A", 0),), (0,), "A_fall-Y_fall")
-    assert event.start_ns == pytest.approx(characterise.LEAD_NS)
-    assert event.settle_ns == pytest.approx(characterise.pilot_settle_ns(0.3))
-    assert stimulus.end_ns == pytest.approx(characterise.LEAD_NS + characterise.ramp_ns(0.0966) + event.settle_ns)
+    assert (stimulus.start, stimulus.outputs) == ((1, 1), (1,))
+    walk, edge = stimulus.events
+    assert (walk.moves, walk.outputs, walk.arc) == ((("B", 0),), (1,), None)
+    assert walk.settle_ns == characterise.WALK_SETTLE_NS
+    assert (edge.moves, edge.outputs, edge.arc.name) == ((("A", 0),), (0,), "A_fall-Y_fall")
+    assert edge.start_ns == pytest.approx(characterise.LEAD_NS + characterise.ramp_ns(characterise.QUICK_SLEW_NS)
+                                          + characterise.WALK_SETTLE_NS)
+    assert edge.settle_ns == pytest.approx(characterise.pilot_settle_ns(0.3))
+    assert stimulus.end_ns == pytest.approx(edge.start_ns + characterise.ramp_ns(0.0966) + edge.settle_ns)
 
 
 def test_plan_takes_a_given_settling_time():
     cell = th22()
     stimulus = characterise.plan(cell, th22_arc(cell, "A_rise-Y_rise"), {"B": 1}, 0.0966, 0.3, 0.7)
-    assert (stimulus.start, stimulus.outputs) == ((0, 1), (0,))
-    assert stimulus.events[0].settle_ns == 0.7
+    assert (stimulus.start, stimulus.outputs) == ((0, 0), (0,))
+    assert [event.moves for event in stimulus.events] == [(("B", 1),), (("A", 1),)]
+    assert stimulus.events[-1].settle_ns == 0.7
+
+
+def test_side_inputs_that_move_no_output_ramp_together():
+    cell = function.cell("nclp_th44_1", LEAVES)
+    arc = next(arc for arc in cell.arcs() if arc.name == "A_fall-Y_fall")
+    walk, edge = characterise.plan(cell, arc, {"B": 0, "C": 0, "D": 0}, 0.0966, 0.01).events
+    assert sorted(walk.moves) == [("B", 0), ("C", 0), ("D", 0)] and edge.arc is arc
+
+
+def test_side_inputs_that_would_move_the_output_stay_apart():
+    cell = th22()
+    # from A&B&Y, moving A and B together may take Y low, so two low moves are two events
+    assert not characterise.still(cell, ((1, 1), (1,)), [("A", 0), ("B", 0)])
+    assert characterise.still(cell, ((1, 1), (1,)), [("B", 0)])
 
 
 def test_plan_refuses_a_side_state_that_moves_nothing():
     cell = th22()
-    with pytest.raises(CharacterisationError, match="no stable state is the side state"):
+    with pytest.raises(CharacterisationError, match="no way into the side state"):
         characterise.plan(cell, th22_arc(cell), {"B": 2}, 0.0966, 0.3)
 
 
@@ -178,7 +196,7 @@ def edge_waves(cell, stimulus, settled_ns, drift_a=0.0, tail_points=400):
 
     The supply current is a pulse during the edge and a ramp of drift_a across the last fifth.
     """
-    event = stimulus.events[0]
+    event = stimulus.events[-1]
     start, stop = event.start_ns * 1e-9, event.stop_ns * 1e-9
     times = np.linspace(0, stop, 20001)
     vdd, band = TYPICAL.vdd, characterise.BAND_SHARE * TYPICAL.vdd
@@ -196,17 +214,17 @@ def edge_waves(cell, stimulus, settled_ns, drift_a=0.0, tail_points=400):
 def test_output_entering_the_band_at_the_tail_start(share, settled):
     cell = th22()
     stimulus = characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0186, 0.001, 2.0)
-    event = stimulus.events[0]
+    event = stimulus.events[-1]
     tail = event.stop_ns - characterise.STANDING_SHARE * (event.stop_ns - event.start_ns)
     times, waves = edge_waves(cell, stimulus, (tail - event.time_ns) * share)
     found = characterise.unsettled(cell, TYPICAL, stimulus, 0.001, times, waves)
-    assert found == ([] if settled else [(0, "Y")])
+    assert found == ([] if settled else [(1, "Y")])
 
 
 def test_drifting_supply_just_past_its_limit_is_unsettled():
     cell = th22()
     stimulus = characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0186, 0.001, 2.0)
-    event = stimulus.events[0]
+    event = stimulus.events[-1]
     times, waves = edge_waves(cell, stimulus, 0.05)
     start, stop = event.start_ns * 1e-9, event.stop_ns * 1e-9
     edge = characterise.charge(times, waves["i(vvdd)"], start, stop)
@@ -216,7 +234,11 @@ def test_drifting_supply_just_past_its_limit_is_unsettled():
     for factor, settled in ((0.98, True), (1.02, False)):
         times, waves = edge_waves(cell, stimulus, 0.05, drift_a=limit * factor)
         found = characterise.unsettled(cell, TYPICAL, stimulus, 0.001, times, waves)
-        assert found == ([] if settled else [(0, "the current of VDD")]), factor
+        assert found == ([] if settled else [(1, "the current of VDD")]), factor
+
+
+# the side input's ramp and settling end here, where the measured ramp starts
+WALKED = characterise.LEAD_NS + characterise.ramp_ns(characterise.QUICK_SLEW_NS) + characterise.WALK_SETTLE_NS
 
 
 def test_output_that_never_settles_names_cell_arc_corner_and_point(monkeypatch, tmp_path):
@@ -225,10 +247,10 @@ def test_output_that_never_settles_names_cell_arc_corner_and_point(monkeypatch, 
 
     def never(folder, name, deck):
         calls.append(deck)
-        stimuli = [characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0966, 0.0234, 0.2 * 2 ** len(calls))]
         stop = float(re.search(r"tran \S+ (\S+)n ", deck).group(1))
         times = np.linspace(0, stop * 1e-9, 2001)
-        rows = [[moment, TYPICAL.vdd, 0, TYPICAL.vdd if moment < 0.3e-9 else 0.1, 0, 0, -1e-10] for moment in times]
+        rows = [[moment, TYPICAL.vdd, 0, TYPICAL.vdd if moment < WALKED * 1e-9 + 0.05e-9 else 0.1, 0, 0, -1e-10]
+                for moment in times]
         write_waves(folder / "point.0.txt", rows)
         return "Transient timepoints = 10\nTransient analysis time = 0.01\n", {"wall_s": 0, "user_s": 0, "system_s": 0}
 
@@ -238,8 +260,8 @@ def test_output_that_never_settles_names_cell_arc_corner_and_point(monkeypatch, 
                                                     r"A_fall-Y_fall: Y has not settled .* after 4 runs"):
         job.run()
     assert len(calls) == characterise.MOST_TRIES
-    stops = [float(re.search(r"tran \S+ (\S+)n ", deck).group(1)) for deck in calls]
-    assert all(later > 1.9 * earlier - characterise.LEAD_NS for earlier, later in zip(stops, stops[1:]))
+    windows = [float(re.search(r"tran \S+ (\S+)n ", deck).group(1)) - WALKED for deck in calls]
+    assert all(later == pytest.approx(2 * earlier) for earlier, later in zip(windows, windows[1:]))
 
 
 def test_lost_held_state_at_the_start_fails():
@@ -247,7 +269,7 @@ def test_lost_held_state_at_the_start_fails():
     stimulus = characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0186, 0.001)
     times = np.linspace(0, 1e-9, 3)
     waves = dict(zip(PROBES, [times * 0] * 6))
-    with pytest.raises(CharacterisationError, match=r"lost the held state: Y is 0 V where A&!B&Y holds it at 1.2 V"):
+    with pytest.raises(CharacterisationError, match=r"lost the held state: Y is 0 V where A&B&Y holds it at 1.2 V"):
         characterise.check_start(cell, TYPICAL, stimulus, waves)
 
 
@@ -371,7 +393,7 @@ def synthetic(cell, load_pf, delay, transition, pulse, name="A_fall-Y_fall", sid
     """Waveforms of one TH22 edge with a straight output edge and a square supply pulse of known charge."""
     side = side or ({"B": 0} if name == "A_fall-Y_fall" else {"B": 1})
     stimulus = characterise.plan(cell, th22_arc(cell, name), side, 0.0186, load_pf, 1.0)
-    event = stimulus.events[0]
+    event = stimulus.events[-1]
     times = np.linspace(0, stimulus.end_ns * 1e-9, 100001)
     vdd = TYPICAL.vdd
     rising = event.arc.output_edge == "rise"

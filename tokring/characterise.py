@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import itertools
 import json
 import os
 import re
@@ -29,6 +30,8 @@ DELAY_SHARE      = 0.5
 SLEW_LOW_SHARE   = 0.2
 SLEW_HIGH_SHARE  = 0.8
 LEAD_NS          = 0.1       # quiet time before the first edge
+QUICK_SLEW_NS    = 0.05      # side inputs, which are never measured
+WALK_SETTLE_NS   = 1.0       # from the side inputs' ramp to the measured ramp
 PILOT_SETTLE_NS  = 1.0       # after each ramp of a pilot, plus the load's share below
 PILOT_SETTLE_NS_PER_PF = 30.0
 LEAST_SETTLE_NS  = 0.3       # from a measured ramp's end to its window's last fifth
@@ -103,12 +106,17 @@ def ramp_ns(slew_ns):
 
 @dataclasses.dataclass
 class Event:
-    moves:     tuple             # ((pin, level),), the measured input
+    moves:     tuple             # ((pin, level), ...), ramping together
     slew_ns:   float
-    settle_ns: float             # from the end of the ramp to the end of the window
+    settle_ns: float             # from the end of the ramp to the start of the next
     outputs:   tuple             # output levels once the event has settled
-    arc:       object            # the measured arc
+    arc:       object = None     # the measured arc, or None for side inputs
     time_ns:   float = 0.0       # 50% crossing
+
+    def describe(self):
+        if self.arc:
+            return self.arc.name
+        return "side inputs " + ", ".join(f"{pin} to {level}" for pin, level in self.moves)
 
     @property
     def start_ns(self):
@@ -148,22 +156,54 @@ def side_vector(cell, arc, side_state):
     return tuple(levels[name] for name in cell.inputs)
 
 
-def side_state(cell, arc, side):
-    """The reachable state with the side inputs of side and the arc's output at its starting rail."""
+def route_into(cell, arc, side):
+    """(forced state, [states after each single-input move]) that reaches the arc's side state.
+
+    The transient starts at the forced state, whose operating point is unambiguous, and the side
+    inputs then move, so that the cell has just reached its side state when the arc's input moves.
+    """
     vector, at = side_vector(cell, arc, side), [output.name for output in cell.outputs].index(arc.output)
     before = int(arc.output_edge == "fall")
-    for state in cell.stable_states():
-        if state[0] == vector and state[1][at] == before:
-            return state
-    raise CharacterisationError(f"{cell.name}: no stable state is the side state {side} of {arc.name}")
+    entry = cell.enter(None, lambda state: state[0] == vector and state[1][at] == before, keep=(arc.input,))
+    if entry is None:
+        raise CharacterisationError(f"{cell.name}: no way into the side state {side} of {arc.name}")
+    route, start = entry
+    return start, route
+
+
+def still(cell, state, moves):
+    """True when moving the inputs of moves in any order, or together, leaves every output of state alone."""
+    vector, outputs = state
+    for count in range(1, len(moves) + 1):
+        for subset in itertools.combinations(moves, count):
+            changed = dict(subset)
+            after = tuple(changed.get(name, level) for name, level in zip(cell.inputs, vector))
+            if cell.step(outputs, after) != outputs:
+                return False
+    return True
+
+
+def side_events(cell, state, route, load_pf):
+    """Events for a route of single-input moves; each run of moves that moves no output ramps together."""
+    groups = []
+    for after in route:
+        before = groups[-1][2] if groups else state
+        moved = [(name, new) for name, old, new in zip(cell.inputs, before[0], after[0]) if old != new]
+        if groups and groups[-1][0][1] == after[1] and still(cell, groups[-1][0], groups[-1][1] + moved):
+            groups[-1] = (groups[-1][0], groups[-1][1] + moved, after)
+        else:
+            groups.append((before, moved, after))
+    return [Event(tuple(moves), QUICK_SLEW_NS, WALK_SETTLE_NS if after[1] == before[1] else pilot_settle_ns(load_pf), after[1])
+            for before, moves, after in groups]
 
 
 def plan(cell, arc, side, slew_ns, load_pf, settle_ns=None):
-    """One edge of the arc's input from the DC operating point of its side state.
+    """Side inputs into the arc's side state from a forced state's operating point, then the arc's edge.
 
-    settle_ns is the time left after the ramp; without it the edge gets a pilot's.
+    settle_ns is the time left after the measured ramp; without it the edge gets a pilot's.
     """
-    state = side_state(cell, arc, side)
+    start, route = route_into(cell, arc, side)
+    state = route[-1] if route else start
     flipped = tuple(1 - level if name == arc.input else level for name, level in zip(cell.inputs, state[0]))
     after = cell.step(state[1], flipped)
     at = [output.name for output in cell.outputs].index(arc.output)
@@ -171,7 +211,7 @@ def plan(cell, arc, side, slew_ns, load_pf, settle_ns=None):
         raise CharacterisationError(f"{cell.name}: the function table does not move {arc.output} on {arc.name}")
     settle = pilot_settle_ns(load_pf) if settle_ns is None else settle_ns
     event = Event(((arc.input, flipped[cell.inputs.index(arc.input)]),), slew_ns, settle, after, arc)
-    return Stimulus(state[0], state[1], [event]).retime()
+    return Stimulus(start[0], start[1], side_events(cell, start, route, load_pf) + [event]).retime()
 
 
 def pwl_points(cell, stimulus, vdd):
@@ -436,7 +476,7 @@ def unsettled(cell, corner, stimulus, load_pf, times, waves):
                 found.append((at, output.name))
                 break
         else:
-            for name, current, load in sources(cell, corner, event, load_pf, waves):
+            for name, current, load in sources(cell, corner, event, load_pf, waves) if event.arc else []:
                 allowed = max(CHARGE_SHARE * abs(charge(times, current, start, stop, load)), CHARGE_FLOOR_FC * 1e-15)
                 if drifting(times, current, start, stop, load) > allowed:
                     found.append((at, f"the current of {name}"))
@@ -448,6 +488,8 @@ def measure(cell, corner, stimulus, load_pf, times, waves, where):
     """Delay, transition, energy, input charge and settling time of every measured event."""
     vdd, found = corner.vdd, []
     for event in stimulus.events:
+        if event.arc is None:
+            continue
         arc = event.arc
         rising = arc.output_edge == "rise"
         start, stop = event.start_ns * 1e-9, event.stop_ns * 1e-9
@@ -554,7 +596,7 @@ class Job:
                     continue
                 event = stimulus.events[late[0][0]]
                 if attempt + 1 == MOST_TRIES:
-                    raise CharacterisationError(f"{where}: {late[0][1]} has not settled before the last "
+                    raise CharacterisationError(f"{where}: {late[0][1]} has not settled after {event.describe()} before the last "
                                                 f"{STANDING_SHARE:.0%} of a {event.stop_ns - event.start_ns:.4g} ns window, "
                                                 f"after {MOST_TRIES} runs")
                 event.settle_ns += event.stop_ns - event.start_ns
@@ -577,13 +619,13 @@ def by_start(cell, points):
     """{output levels held at the start: [points]}, since one ngspice session holds one set of nodesets."""
     groups = {}
     for point in points:
-        state = side_state(cell, point.arc, dict(point.side))
-        groups.setdefault(state[1], []).append(point)
+        start, _ = route_into(cell, point.arc, dict(point.side))
+        groups.setdefault(start[1], []).append(point)
     return groups
 
 
 def check_start(cell, corner, stimulus, waves):
-    """The operating point must hold the side state's outputs."""
+    """The operating point must hold the starting state's outputs."""
     for output, level in zip(cell.outputs, stimulus.outputs):
         volts = waves[f"v({output.name.lower()})"][0]
         if abs(volts - level * corner.vdd) > SETTLED_SHARE * corner.vdd:
