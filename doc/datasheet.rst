@@ -1301,9 +1301,10 @@ The clocked part is timed at the typical corner to a 5 ns clock with 0.1 ns of
 uncertainty. Inputs and outputs are given 20% of the period, and the reset
 input is a false path because it is synchronised. The pipeline has no clock,
 and each pair of neighbouring stages forms a loop through a TH22 and a NOR2.
-The SDC disables the B-to-Y arc of every TH22 and declares the paths into the
-first flop of each synchroniser false, so no timed path runs through the
-pipeline.
+The SDC disables the B-to-Y arc of every TH22 and the A-to-Y arc of each
+inner stage's NOR2, the two arcs that carry an acknowledge, and declares the
+paths into the first flop of each synchroniser false, so no timed path runs
+through the pipeline.
 
 The adder has no loop. The path from its completion into the first
 synchroniser flop is false, and the paths from the source's rail flops
@@ -1312,10 +1313,16 @@ clock. The summary step fails the build when a timed path runs through a
 TH22, or when none runs through a TH23 or TH34W2 gate.
 
 OpenSTA 3.1.0 levelizes the timing graph without the SDC and cuts each loop
-itself, where its depth-first search closes it. In the routed netlist all 14
-cuts fall on the disabled B-to-Y arcs. An earlier netlist of this block had
-them on the A-to-Y arcs of stages 1 to 7 instead, so the summary step fails
-the build when a cut lands anywhere but on the disabled B-to-Y arc of a TH22.
+itself, where its depth-first search from the sorted start points first
+closes it. Where the search reaches the reset's hold signal before the
+source's request, it enters stage 0's loop at its NOR2 and cuts the NOR2's
+A-to-Y arc. In the routed netlist of this block's CI run, OpenSTA reports 13
+cut arcs: that NOR2 arc, and the B-to-Y arcs of the TH22s of stages 1 to 6,
+two for each TH22 because its Liberty gives B to Y one timing group for each
+state of A. An earlier netlist of this block had them on
+the A-to-Y arcs of stages 1 to 7 instead. The summary step therefore fails
+the build when a cut lands anywhere but on one of the two acknowledge arcs
+that the SDC disables.
 
 11.3 Floorplan and power grid
 -----------------------------
@@ -1375,17 +1382,17 @@ of the ``make block`` run that drew the picture below (OpenROAD 26Q2, OR_SEED
    * - Clock buffers
      - 17
    * - Other buffers and inverters
-     - 123
+     - 122
    * - Logic gates
      - 215
    * - Tie cells
      - 1
    * - Fill cells
-     - 4739
+     - 4750
 
-The placed cells cover 9308 um2, 35.5% of the core. At the typical corner and
-a 5 ns period the worst setup slack is 2.578 ns and the worst hold slack
-0.080 ns, with no slew or capacitance violation, and the global router's
+The placed cells cover 9301 um2, 35.5% of the core. At the typical corner and
+a 5 ns period the worst setup slack is 2.591 ns and the worst hold slack
+0.089 ns, with no slew or capacitance violation, and the global router's
 antenna check finds no violation. ``signoff run`` passes its
 routed check on the final GDS: every row cell is used as now drawn, the kit's
 KLayout DRC deck finds nothing, and LVS matches every device.

@@ -190,7 +190,11 @@ CUT = "loop_cut nclp_th22_1 stage[1].rest.gate B Y disabled"
 
 @pytest.mark.parametrize("old, new, problem", [
     (CUT, "loop_cut sg13g2_nor2_1 stage[0].inner.ack_nor A Y enabled",
-     "OpenSTA cut a loop outside the handshake, at stage[0].inner.ack_nor (sg13g2_nor2_1) A to Y"),
+     "OpenSTA cut a loop at stage[0].inner.ack_nor A to Y, an arc that the constraints leave enabled"),
+    (CUT, "loop_cut sg13g2_nor2_1 stage[0].inner.ack_nor B Y disabled",
+     "OpenSTA cut a loop at stage[0].inner.ack_nor B to Y, which is not the acknowledge arc A to Y"),
+    (CUT, "loop_cut sg13g2_nand2_1 stage[0].inner.ack_nand A Y disabled",
+     "OpenSTA cut a loop outside the handshake, at stage[0].inner.ack_nand (sg13g2_nand2_1) A to Y"),
     # The forward arc of a stage, which OpenSTA chose in an earlier netlist
     (CUT, "loop_cut nclp_th22_1 stage[1].rest.gate A Y enabled",
      "OpenSTA cut a loop at stage[1].rest.gate A to Y, an arc that the constraints leave enabled"),
@@ -204,6 +208,12 @@ CUT = "loop_cut nclp_th22_1 stage[1].rest.gate B Y disabled"
 def test_loop_cut_or_endpoint_outside_handshake_fails(old, new, problem):
     changed = text().replace(old, new)
     assert blockreport.check(blockreport.parse(changed, "summary.txt"), 3.35) == [problem]
+
+
+def test_loop_cut_on_a_disabled_acknowledge_nor_passes():
+    # The search that reaches hold before req closes stage 0's loop at its NOR
+    changed = text().replace(CUT, "loop_cut sg13g2_nor2_1 stage[0].inner.ack_nor A Y disabled")
+    assert blockreport.check(blockreport.parse(changed, "summary.txt"), 3.35) == []
 
 
 def test_every_first_synchroniser_flop_may_be_unconstrained():

@@ -35,9 +35,10 @@ FINITE_NS         = 1e6
 # Inputs of the first synchroniser flops, whose paths are false
 ASYNCHRONOUS = {"ack_sync1/D", "rin_sync1/D", "done_sync1/D"}
 
-# The only arc on which OpenSTA may cut a loop, one that the SDC disables
-HANDSHAKE_GATE = "nclp_th22_1"
-ACKNOWLEDGE    = ("B", "Y")
+# The acknowledge arcs on which OpenSTA may cut a loop, each of which the SDC
+# disables: a TH22's B input and the A input of the NOR that inverts an inner
+# acknowledge
+ACKNOWLEDGE = {"nclp_th22_1": ("B", "Y"), "sg13g2_nor2_1": ("A", "Y")}
 
 KINDS = ("NCL+ leaves", "flip-flops", "clock buffers", "buffers and inverters",
          "logic gates", "tie cells", "fill cells")
@@ -194,15 +195,15 @@ def check(values, flow):
     if values["adder_paths"] == 0:
         problems.append("no timed path runs through the adder")
     for master, instance, start, end, kind in values["loop_cut"]:
-        if master != HANDSHAKE_GATE:
+        if master not in ACKNOWLEDGE:
             problems.append(f"OpenSTA cut a loop outside the handshake, at {instance} "
                             f"({master}) {start} to {end}")
         elif kind != "disabled":
             problems.append(f"OpenSTA cut a loop at {instance} {start} to {end}, an arc that "
                             f"the constraints leave enabled")
-        elif (start, end) != ACKNOWLEDGE:
+        elif (start, end) != ACKNOWLEDGE[master]:
             problems.append(f"OpenSTA cut a loop at {instance} {start} to {end}, which is not "
-                            f"the acknowledge arc {' to '.join(ACKNOWLEDGE)}")
+                            f"the acknowledge arc {' to '.join(ACKNOWLEDGE[master])}")
     for pin in values["unconstrained"]:
         if pin not in ASYNCHRONOUS:
             problems.append(f"{pin} is not constrained")
