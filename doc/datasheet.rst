@@ -1078,11 +1078,25 @@ The arcs come from the function table, cells/functions.txt, which the
 characteriser, the Liberty writer and the Verilog writer all read. For every
 input and each of its edges, the side states are those settings of the other
 inputs, with the output at the opposite rail, in which that edge moves the
-output. Each edge is one transient. It starts from the DC operating point of
-a forced state (one whose outputs every input drives, reached by the fewest
-moves), the side inputs then move into the side state with 50 ps edges, all
-together where no order of them moves an output, and 1 ns after their ramp
-the measured input ramps. Before this change one transient held both edges of
+output. Each edge follows the same history. It starts from the DC operating
+point of a forced state (one whose outputs every input drives, reached by the
+fewest moves), the side inputs then move into the side state with 50 ps
+edges, all together where no order of them moves an output, and 1 ns after
+their ramp the measured input ramps. The side inputs' moves are the same for
+every point of an arc in one side state, so they run once, in a transient of
+their own (the walk) at 1 fF that stops 0.1 ns before the measured ramp would
+start, and ngspice writes every node of the cell there. Each point of that
+arc and side state is then one transient whose operating point holds every
+node of the cell (the outputs and the nets inside, not the devices' internal
+nodes, which follow from them) at those voltages with ``.ic``, and whose
+measured input ramps 0.1 ns after it starts. A stack node that the walk left
+off its settled level thus starts there, as it would 1 ns after the side
+inputs' move. Where no side input moves (nclp_th12_1), each point starts from
+the forced state's operating point. The test suite runs one point of
+nclp_th22_1 both ways, with the walk in the point's own transient and from the
+walked state, and holds their delays and slews within 0.2% and their energies
+within 2%; it also runs two arcs' points in one session and holds each within
+0.01% of its run alone. Before this change one transient held both edges of
 an input: the side inputs moved one at a time into the DATA arc's side state,
 the input fell, they moved into the spacer arc's side state, and the input
 rose, with 1 ns plus 30 ps per femtofarad after every edge. Section 12.2
@@ -1108,8 +1122,12 @@ whose window has not settled is run again with its window doubled, at most
 four runs in all; then the characteriser stops with an error that names the
 cell, arc, corner and point. Where an arc has several side states, each
 state's pilot delays are scaled by the greatest at that point, and the state
-with the largest sum is run over the whole grid and written. Each arc of
-nclp_th22_1 has one side state, B low for A falling and B high for A rising.
+with the largest sum is run over the rest of the grid and written. The
+chosen state's two pilots are its entries at the extreme points: they are the
+same edge from the same history as the grid would run, in a longer window
+that ends once the output and the currents have settled, so the grid does not
+run them again. Each arc of nclp_th22_1 has one side state, B low for A
+falling and B high for A rising.
 
 Each table of the Liberty holds the figure below, from the same transients.
 
@@ -1139,9 +1157,12 @@ Each table of the Liberty holds the figure below, from the same transients.
 Each ngspice process runs one thread in its own run folder under
 build/char/CELL/CORNER/. One process holds the transients of every point that
 starts with the outputs at the same levels (the falling arcs, or the rising
-arcs, of a leaf), because one session holds one set of nodesets for the
-forced state's outputs: two processes for the pilots and two for the grid, at
-each corner. Every transient
+arcs, of a leaf): two processes for the walks, two for the pilots and two for
+the grid, at each corner. The walks' processes hold one set of nodesets for
+the forced state's outputs. In the others the ``.ic`` values are parameters,
+and the points are ordered by arc and side state; where the walked state
+changes, ``alterparam`` sets the new values and ``reset`` makes ngspice take
+them, which costs about a quarter of a new process's model loading. Every transient
 is bounded by a count of 40000 time points (``stop after``), with a largest
 step of 50 ps and a step argument of 20 ps. A failed, missing, truncated or
 unparsed result stops the characteriser with an error that names the cell,
@@ -1388,11 +1409,11 @@ of the ``make block`` run that drew the picture below (OpenROAD 26Q2, OR_SEED
    * - Tie cells
      - 1
    * - Fill cells
-     - 4750
+     - 4757
 
 The placed cells cover 9301 um2, 35.5% of the core. At the typical corner and
-a 5 ns period the worst setup slack is 2.591 ns and the worst hold slack
-0.089 ns, with no slew or capacitance violation, and the global router's
+a 5 ns period the worst setup slack is 2.585 ns and the worst hold slack
+0.091 ns, with no slew or capacitance violation, and the global router's
 antenna check finds no violation. ``signoff run`` passes its
 routed check on the final GDS: every row cell is used as now drawn, the kit's
 KLayout DRC deck finds nothing, and LVS matches every device.
@@ -1485,11 +1506,14 @@ flip-flops.
 -------------------------------------------
 
 The figures below are the characteriser's own logs (build/char/CELL/CORNER.runs.txt)
-of runs of ``make -j2 characterise`` on this machine restricted to two cores
-with ``taskset -c 0,1``, on 2026-12-21: two of the characteriser of commit
-9a3d239 (603.5 and 616.8 core-s; the table gives the first) and one of this
-change's. A table point is one grid point of one arc. Core-seconds are
-ngspice's user and system time.
+of two runs made side by side on this machine on 2026-12-21: the
+characteriser of commit 9a3d239 on cores 2 and 3, and this change's on cores 4
+and 5, each as ``make -j2 characterise`` does it (two leaves at a time, each
+with two ngspice workers). A table point is one grid point of one arc.
+Core-seconds are ngspice's user and system time. They are noisy on this
+machine: the same commit's characteriser took 793.8, 939.8 and 761.2 core-s
+in three runs of the day, and 603.5 and 616.8 core-s on the day before, so
+only runs made side by side are compared.
 
 .. list-table::
    :header-rows: 1
@@ -1500,35 +1524,39 @@ ngspice's user and system time.
      - After: core-s (a point)
    * - nclp_th12_1
      - 392
-     - 15.4 (0.039)
-     - 9.7 (0.025)
+     - 18.9 (0.048)
+     - 19.9 (0.051)
    * - nclp_th22_1
      - 392
-     - 38.7 (0.099)
-     - 22.9 (0.058)
+     - 50.7 (0.129)
+     - 31.3 (0.080)
    * - nclp_th23_1
      - 588
-     - 121.1 (0.206)
-     - 63.7 (0.108)
+     - 138.5 (0.236)
+     - 70.1 (0.119)
    * - nclp_th34w2_1
      - 784
-     - 239.3 (0.305)
-     - 111.4 (0.142)
+     - 294.8 (0.376)
+     - 119.6 (0.153)
    * - nclp_th44_1
      - 784
-     - 189.0 (0.241)
-     - 92.2 (0.118)
+     - 258.3 (0.329)
+     - 91.9 (0.117)
    * - All five, two corners
      - 2940
-     - 603.5 (10.1 core-minutes)
-     - 299.9 (5.0 core-minutes), 0.49 to 0.50 of before
+     - 761.2 (12.7 core-minutes)
+     - 332.8 (5.5 core-minutes), 0.437 of before
 
-The issue asked for 0.45 of before; this misses it, and signoff/pending says
-so. The first form of this change, which started each edge in its side state
-with no side input moving, took 254.8 core-s (0.42), and failed signoff's
-arcs check (Section 10.1).
+Two earlier forms of this change, measured the same way, took 0.49 to 0.50
+of before (each edge in a transient of its own with the side inputs' moves,
+on the day before) and 0.466 (with each arc's walk run once, but one ngspice
+process for each arc and side state, on this day). The first form of all,
+which started each edge in its side state with no side input moving, took
+0.42 and failed signoff's arcs check (Section 10.1). nclp_th12_1 gains
+nothing: it has no side input to move, and its old runs were already short.
 
-Where it went before, read from that run's logs and waveforms:
+Where it went before, read from the logs and waveforms of commit 9a3d239's
+run of 603.5 core-s on the day before:
 
 - ngspice took almost all of it. Reading and measuring the waveforms of one
   process of seven transients took 0.06 s of Python against about 4 s of
@@ -1546,28 +1574,42 @@ Where it went before, read from that run's logs and waveforms:
   each measured edge. The waveforms of the grids held 1.26 million time
   points.
 
-What this change did, by the same logs:
+What this change did, by the logs of the run in the table:
 
-- The side inputs move together and settle for 1 ns, whatever the load:
-  nclp_th44_1 took 784 transients of about 336 time points, one edge each,
-  where it took 392 of about 1230, two edges and six side-input edges each.
+- The side inputs move together and settle for 1 ns, whatever the load, and
+  their moves into each arc's side state run once (the walk, Section 10.1),
+  not once for each of the 49 points. In the form before the walk ran once,
+  about 90 of the 270 time points of a point's transient were the walk's.
 - The windows of the measured edges end when the output and the currents
   have settled (Section 10.1), not after a fixed time. Read off the old
   waveforms, the least window in which the output has settled within 0.05%
   of VDD before its last fifth is 0.3 to 0.65 of the old one at the typical
   corner and 0.45 to 0.92 at the slow corner.
-- One ngspice process for all points that start from the same output level:
-  50 processes in all, where there were 292.
-- The pilots take 22.1 core-s, the grids 266.0, points run again 2.1 and the
-  leakage 9.9. The jobs' Python took 7.9 s of CPU in all.
+- The chosen side state's pilots are the grid's entries at the two extreme
+  points, so 2 of each arc's 49 points are not run twice.
+- Each ngspice process loads the kit's models in about 0.23 s on this
+  machine. There are 68 processes in all, where there were 292: two for the
+  walks, two for the pilots, two for the grid and one for leakage at each
+  corner of each leaf (nclp_th12_1 has no walk).
+- The walks took 8.2 core-s, the pilots 28.2, the grids 286.0 (1.4 of it in
+  points run again) and the leakage 10.5. The jobs' Python took 10.1 s of CPU
+  in all. The waveforms held 670 thousand time points.
 
 12.2 What the change moved
 --------------------------
 
 ``benches/characterisation/compare.py`` compares every table entry of the
-Liberty files before and after. The largest change of each kind is below, in
-per cent, with how many of the leaf's 196 to 392 delay entries moved by more
-than 1% or 0.5 ps.
+Liberty files of commit 9a3d239 with the committed ones. The largest change
+of each kind is below, in per cent, with how many of the leaf's 196 to 392
+delay entries moved by more than 1% or 0.5 ps. With ``--reference CORNER``
+it simulates every such entry again with a 5 ps largest step and four times
+the pilot's settling time, with the side inputs' moves in the same transient
+rather than from a walked state; the last column gives how many it ran, how
+many of them are nearer the new entry and how many nearer the old, and the
+largest difference of the reference from the new entry, in per cent. The
+figures are from its runs of 2026-12-21 on each corner (``compare.py OLD.lib
+lib/tokring_nclp_CORNER.lib --reference CORNER --jobs 2``), which list every
+entry in build/compare/CORNER.txt.
 
 .. list-table::
    :header-rows: 1
@@ -1577,56 +1619,67 @@ than 1% or 0.5 ps.
      - Slew
      - Energy
      - Capacitance
+     - Simulated again: nearer new, nearer old, largest from new
    * - nclp_th12_1, typ
      - 1.37 (35)
      - 1.05
      - 2.62
      - 1.78
+     - 35: 32, 3, 0.17
    * - nclp_th12_1, slow
      - 1.31 (42)
      - 1.10
      - 7.56
      - 1.74
+     - 42: 41, 1, 0.14
    * - nclp_th22_1, typ
-     - 0.10 (3)
-     - 0.19
+     - 0.10 (4)
+     - 0.25
      - 0.57
-     - 0.37
+     - 0.36
+     - 4: 4, 0, 0.03
    * - nclp_th22_1, slow
-     - 0.12 (42)
+     - 0.14 (37)
      - 0.23
-     - 7.24
-     - 0.41
+     - 7.18
+     - 0.40
+     - 37: 35, 2, 0.05
    * - nclp_th23_1, typ
      - 1.95 (210)
      - 1.07
      - 3.08
-     - 0.63
+     - 0.64
+     - 210: 209, 1, 0.13
    * - nclp_th23_1, slow
-     - 2.10 (224)
-     - 1.17
-     - 7.34
+     - 2.11 (224)
+     - 1.22
+     - 7.39
      - 0.73
+     - 224: 224, 0, 0.10
    * - nclp_th34w2_1, typ
      - 2.59 (244)
-     - 0.29
-     - 3.31
-     - 2.16
+     - 0.39
+     - 3.27
+     - 2.12
+     - 244: 239, 5, 0.18
    * - nclp_th34w2_1, slow
-     - 2.49 (281)
-     - 0.56
-     - 8.32
+     - 2.49 (279)
+     - 0.50
+     - 8.77
      - 1.75
+     - 279: 276, 3, 0.13
    * - nclp_th44_1, typ
-     - 2.60 (236)
-     - 0.65
+     - 2.60 (237)
+     - 0.63
      - 4.13
-     - 2.86
+     - 2.96
+     - 237: 235, 2, 0.18
    * - nclp_th44_1, slow
-     - 2.56 (304)
-     - 0.82
-     - 9.35
-     - 3.03
+     - 2.56 (300)
+     - 0.80
+     - 9.48
+     - 3.08
+     - 300: 285, 15, 0.13
 
 Most delay entries of the three- and four-input leaves moved by more than
 the issue's 1% or 0.5 ps, by up to 2.6%, in both senses. The largest are at
@@ -1638,13 +1691,17 @@ now each edge follows only the side inputs' move from a forced state, by
 inputs move: the old characteriser, run once at nclp_th34w2_1's D rising
 (96.6 ps, 1 fF, typical) with the side inputs left 1, 10 and 100 ns, gave
 207.3, 209.3 and 211.2 ps. nclp_th22_1, whose history is nearly the same
-both ways, moved by at most 0.12%. The entries that moved were not run again
-with a 5 ps step and long settling, except the one that moved most in each
-leaf and corner in the first form of this change, which agreed with that
-form's table within 0.02%; ``compare.py --reference`` runs it. signoff's
-arcs check, which moves the side inputs 2 ns before the edge, passes every
-leaf at both corners. The rise energies at heavy loads changed most (up to
-9%): they are the small difference of the supply's energy and the load's
+both ways, moved by at most 0.14%.
+
+Of the 1612 moved entries, 1580 are nearer the new entry and 32 nearer the
+old; every reference lies within 0.18% of the new entry. The reference
+follows the new history, so it tests the step limit, the windows and the
+restart from a walked state, not which history is right: the 32 nearer the
+old are long delays that moved by more than 0.5 ps but by less than 0.3%,
+within the reference's own spread of the new. signoff's arcs check, which
+moves the side inputs 2 ns before the edge, passes every leaf at both
+corners. The rise energies at heavy loads changed most (up to 9.5%): they are
+the small difference of the supply's energy and the load's
 C·VDD\ :sup:`2`, the old windows ended while the output was still within
 0.03% of VDD of its rail, and the load's last current was counted as
 standing current.

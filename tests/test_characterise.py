@@ -114,6 +114,92 @@ def test_plan_takes_a_given_settling_time():
     assert stimulus.events[-1].settle_ns == 0.7
 
 
+def test_split_walk_ends_a_lead_before_the_edge_and_the_edge_starts_where_it_ends():
+    cell = th22()
+    whole = characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0966, 0.3)
+    walk, edge = characterise.split(cell, whole)
+    assert (walk.start, walk.outputs) == ((1, 1), (1,))
+    assert [event.moves for event in walk.events] == [(("B", 0),)]
+    assert walk.end_ns == pytest.approx(whole.events[-1].start_ns - characterise.LEAD_NS)
+    assert (edge.start, edge.outputs) == ((1, 0), (1,))
+    measured, = edge.events
+    assert (measured.moves, measured.arc.name) == ((("A", 0),), "A_fall-Y_fall")
+    assert measured.start_ns == pytest.approx(characterise.LEAD_NS)
+    # the side input's settling before the edge is the same as in the whole stimulus
+    side_end = walk.events[-1].start_ns + characterise.ramp_ns(characterise.QUICK_SLEW_NS)
+    assert walk.end_ns - side_end + measured.start_ns == pytest.approx(characterise.WALK_SETTLE_NS)
+    assert edge.end_ns - measured.start_ns == pytest.approx(whole.end_ns - whole.events[-1].start_ns)
+
+
+def test_split_without_side_moves_leaves_an_empty_walk():
+    cell = function.cell("nclp_th12_1", LEAVES)
+    arc = next(arc for arc in cell.arcs() if arc.name == "A_fall-Y_fall")
+    whole = characterise.plan(cell, arc, dict(arc.side_states[0]), 0.0966, 0.01)
+    walk, edge = characterise.split(cell, whole)
+    assert walk.events == [] and (edge.start, edge.outputs) == (whole.start, whole.outputs)
+    assert edge.events[0].start_ns == pytest.approx(whole.events[0].start_ns)
+
+
+def test_deck_from_a_walked_state_holds_every_node_and_sets_no_nodeset(tmp_path):
+    cell = th22()
+    _, edge = characterise.split(cell, characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0966, 0.01))
+    deck, _ = characterise.transient_deck(cell, TYPICAL, NETLIST, [edge], [0.01], "point", [{"y": 1.2, "xdut.zn": 1e-6}])
+    assert ".param ic0=1e-06\n.param ic1=1.2\n.ic v(xdut.zn)={ic0}\n.ic v(y)={ic1}\n" in deck
+    assert ".nodeset" not in deck and "state.txt" not in deck and "reset" not in deck
+    deck, _ = characterise.transient_deck(cell, TYPICAL, NETLIST, [edge], [0.01], "point", state=True)
+    assert "wrdata point.0.state.txt all\n" in deck and ".nodeset v(y)=1.2" in deck and ".ic" not in deck
+
+
+def test_deck_resets_only_where_the_walked_state_changes(tmp_path):
+    cell = th22()
+    _, edge = characterise.split(cell, characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0966, 0.01))
+    first, second = {"y": 1.2, "xdut.zn": 1e-6}, {"y": 1.2, "xdut.zn": 2e-6}
+    deck, _ = characterise.transient_deck(cell, TYPICAL, NETLIST, [edge] * 3, [0.01] * 3, "point", [first, first, second])
+    assert deck.count("reset\n") == 1 and deck.count("rusage tranpoints trantime") == 2
+    assert deck.index("alterparam ic0=2e-06\nalterparam ic1=1.2\nreset\n") > deck.index("wrdata point.1.txt")
+    assert deck.index("reset\n") < deck.index("alter @va[pwl]", deck.index("wrdata point.1.txt"))
+
+
+def test_deck_refuses_walked_states_of_other_nodes(tmp_path):
+    cell = th22()
+    _, edge = characterise.split(cell, characterise.plan(cell, th22_arc(cell), {"B": 0}, 0.0966, 0.01))
+    with pytest.raises(CharacterisationError, match="must hold the same nodes"):
+        characterise.transient_deck(cell, TYPICAL, NETLIST, [edge] * 2, [0.01] * 2, "point", [{"y": 1.2}, {"y": 1.2, "xdut.zn": 0}])
+
+
+def test_usage_adds_the_segments_between_resets():
+    text = ("Transient timepoints = 10\nTransient analysis time = 0.5\n"
+            "Transient timepoints = 7\nTransient analysis time = 0.25\n")
+    assert characterise.ngspice_usage(text) == {"timepoints": 17, "analysis_s": 0.75}
+    with pytest.raises(CharacterisationError, match="no transient usage"):
+        characterise.ngspice_usage("Transient timepoints = 10\n")
+
+
+STATE = "time a b y xdut.zn xdut.ns1 n.xdut.x0.nsg13_lv_nmos#GP vdd vss va#branch\n"
+
+
+def test_state_keeps_the_cell_nodes_at_the_last_time_point(tmp_path):
+    path = tmp_path / "walk.state.txt"
+    path.write_text(STATE + "0 1.2 1.2 1.2 0 0.5 0 1.2 0 0\n1e-9 1.2 0 1.19 0.01 0.7 0.01 1.2 0 1e-12\n")
+    assert characterise.read_state(path, th22()) == {"y": 1.19, "xdut.zn": 0.01, "xdut.ns1": 0.7}
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "ngspice wrote no state"),
+    (STATE, "no time point"),
+    (STATE + "0 1.2 1.2 1.2 0 0.5 0 1.2 0 nan\n", "walk.state.txt:2: unreadable row"),
+    (STATE + "0 1.2 1.2 1.2 0 0.5 0 1.2 0\n", "walk.state.txt:2: unreadable row"),
+    (STATE.replace(" y ", " q ") + "0 1.2 1.2 1.2 0 0.5 0 1.2 0 0\n", "walk.state.txt:1: no column for y"),
+    ("time a b y vdd\n0 1.2 1.2 1.2 1.2\n", "no column for any node inside the cell"),
+])
+def test_missing_or_garbled_state_fails(tmp_path, text, words):
+    path = tmp_path / "walk.state.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CharacterisationError, match=words):
+        characterise.read_state(path, th22())
+
+
 def test_side_inputs_that_move_no_output_ramp_together():
     cell = function.cell("nclp_th44_1", LEAVES)
     arc = next(arc for arc in cell.arcs() if arc.name == "A_fall-Y_fall")
@@ -311,6 +397,50 @@ def test_choice_of_side_state_for_th23(slow):
     assert chosen["A_rise-Y_rise"] == 0
 
 
+def pilot_results(cell, chosen_value, other_value):
+    """Pilots of every side state at both extremes; the state chosen below is 1 where an arc has two."""
+    tried = {}
+    for arc in cell.arcs():
+        states = []
+        for index, _ in enumerate(arc.side_states):
+            value = chosen_value if index == min(1, len(arc.side_states) - 1) else other_value
+            states.append([{key: value * scale for key in characterise.KEYS} for scale in (1, 10)])
+        tried[arc.name] = states
+    return tried, {arc.name: min(1, len(arc.side_states) - 1) for arc in cell.arcs()}
+
+
+def test_grid_leaves_out_the_extreme_points_that_the_pilots_ran():
+    cell = function.cell("nclp_th23_1", LEAVES)
+    _, chosen = pilot_results(cell, 1.0, 2.0)
+    points = characterise.grid_points(cell, chosen)
+    assert len(points) == len(cell.arcs()) * (len(characterise.SLEWS_NS) * len(characterise.LOADS_PF) - 2)
+    assert not {(point.slew_ns, point.load_pf) for point in points} & set(characterise.EXTREMES)
+    falling = next(point for point in points if point.arc.name == "A_fall-Y_fall")
+    assert falling.side == tuple(falling.arc.side_states[1].items())
+
+
+@pytest.mark.parametrize("chosen_value, other_value", [(1.0, 2.0), (2.0, 1.0)])
+def test_extreme_entries_come_from_the_chosen_side_state(chosen_value, other_value):
+    cell = function.cell("nclp_th23_1", LEAVES)
+    tried, chosen = pilot_results(cell, chosen_value, other_value)
+    tables = characterise.pilot_tables(cell, tried, chosen)
+    for arc in cell.arcs():
+        for key in characterise.KEYS:
+            table = tables[arc.name][key]
+            assert table[0, 0] == chosen_value
+            assert table[-1, -1] == chosen_value * 10
+            assert np.isnan(table).sum() == table.size - 2
+
+
+def test_missing_pilot_leaves_its_entry_empty_for_the_grid_check():
+    cell = function.cell("nclp_th23_1", LEAVES)
+    tried, chosen = pilot_results(cell, 1.0, 2.0)
+    arc = cell.arcs()[0].name
+    tried[arc][chosen[arc]] = tried[arc][chosen[arc]][:1]
+    tables = characterise.pilot_tables(cell, tried, chosen)
+    assert np.isnan(tables[arc]["delay_ns"][-1, -1])
+
+
 # ------------------------------------------------------------------
 # Waveforms and measurements
 # ------------------------------------------------------------------
@@ -492,6 +622,36 @@ def test_one_grid_row_runs(tmp_path):
     # One thread: user time stays close to wall time
     assert records[0]["user_s"] <= 1.2 * records[0]["wall_s"]
     assert records[0]["timepoints"] > 100 and records[0]["points"] == 4
+
+
+def test_edge_from_a_walked_state_agrees_with_the_whole_history(tmp_path):
+    # Second simulation of the restart: the same point with its walk in its own transient
+    cell = th22()
+    point = th22_point(cell, 0.0966, 0.0234, "B_fall-Y_fall")
+    whole, _ = characterise.Job(cell, TYPICAL, NETLIST, tmp_path / "whole", [point], "whole").run()
+    records, walked = [], {}
+    restarted = characterise.run_points(cell, TYPICAL, NETLIST, tmp_path / "split", [point], "grid", None, 1, records, walked)
+    assert [record["job"] for record in records] == ["walks from Y", "grid from Y"]
+    assert set(walked[point.arc.name, point.side]) >= {"y", "xdut.zn"}
+    for key in ("delay_ns", "transition_ns"):
+        assert restarted[0][key] == pytest.approx(whole[0][key], rel=0.002), key
+    assert restarted[0]["energy_pj"] == pytest.approx(whole[0]["energy_pj"], rel=0.02)
+    # a second call reuses the walk, and a session of two walked states gives each point its own
+    other = th22_point(cell, 0.0966, 0.0234, "A_fall-Y_fall")
+    both = characterise.run_points(cell, TYPICAL, NETLIST, tmp_path / "again", [point, other], "grid", None, 1, records, walked)
+    assert [record["job"] for record in records[2:]] == ["walks from Y", "grid from Y"]
+    assert both[0]["delay_ns"] == pytest.approx(restarted[0]["delay_ns"], rel=1e-4)
+    alone = characterise.run_points(cell, TYPICAL, NETLIST, tmp_path / "alone", [other], "grid", None, 1, records, walked)
+    assert both[1]["delay_ns"] == pytest.approx(alone[0]["delay_ns"], rel=1e-4)
+    assert abs(both[1]["delay_ns"] / both[0]["delay_ns"] - 1) > 0.01
+
+
+def test_session_of_walked_and_unwalked_side_states_is_refused(tmp_path):
+    cell = th22()
+    falling, other = th22_point(cell, 0.0966, 0.0234), th22_point(cell, 0.0966, 0.0234, "B_fall-Y_fall")
+    walked = {(falling.arc.name, falling.side): None, (other.arc.name, other.side): {"y": 1.2, "xdut.zn": 0.0}}
+    with pytest.raises(CharacterisationError, match="points from Y mix walked and unwalked side states"):
+        characterise.run_points(cell, TYPICAL, NETLIST, tmp_path, [falling, other], "grid", None, 1, [], walked)
 
 
 def test_ngspice_error_names_the_log(tmp_path):

@@ -64,8 +64,65 @@ def test_garbled_liberty_fails(tmp_path, capsys):
     assert "broken.lib" in capsys.readouterr().err
 
 
-def test_reference_without_the_characteriser_output_fails(tmp_path, monkeypatch):
-    limits = Path(__file__).resolve().parents[1] / "signoff" / "nclp.limits.toml"
-    monkeypatch.chdir(tmp_path)
-    with pytest.raises(compare.CompareError, match="nclp_th22_1/typ_1p20V_25C.json: no side state of B_fall-Y_fall"):
-        compare.reference("nclp_th22_1", "typ_1p20V_25C", ("nclp_th22_1", "delay", "Y", "B", "fall"), 1, 0, limits=limits)
+@pytest.mark.parametrize("after, listed", [(0.010099, 0), (0.010101, 1), (0.009899, 1), (0.009901, 0),
+                                           (1.0004, 0), (1.0006, 1), (0.9994, 1), (0.9996, 0)])
+def test_moved_entries_just_past_each_limit_in_both_senses(after, listed):
+    before = 0.01 if after < 0.5 else 1.0
+    old = {KEY: table([[1.0, 1.0], [before, 1.0]])}
+    new = {KEY: table([[1.0, 1.0], [after, 1.0]])}
+    found = compare.moved_entries(old, new)
+    assert len(found) == listed
+    if listed:
+        assert found[0] == (KEY, 1, 0, before, after)
+
+
+def test_moved_entries_leave_out_slews_and_energies():
+    slew = ("cell", "slew", "Y", "A", "rise")
+    assert compare.moved_entries({slew: table([[1.0, 1.0], [1.0, 1.0]])}, {slew: table([[2.0, 1.0], [1.0, 1.0]])}) == []
+
+
+def test_moved_entries_need_the_table_in_both_files():
+    with pytest.raises(compare.CompareError, match="cell/delay/Y/A/rise is in one file only"):
+        compare.moved_entries({KEY: table([[1.0, 1.0], [1.0, 1.0]])}, {})
+
+
+@pytest.mark.parametrize("value, side", [(1.375, "new"), (1.125, "old"), (1.25, "neither"), (0.9, "old"), (2.0, "new")])
+def test_reference_is_nearer_one_file_either_way(value, side):
+    assert compare.nearer(value, 1.0, 1.5) == side
+    swapped = {"new": "old", "old": "new", "neither": "neither"}[side]
+    assert compare.nearer(value, 1.5, 1.0) == swapped
+
+
+ENTRY = (("nclp_th22_1", "delay", "Y", "B", "fall"), 1, 0, 0.1, 0.11)
+
+
+def test_reference_without_the_characteriser_output_fails(tmp_path):
+    cell = compare.function.cell("nclp_th22_1")
+    with pytest.raises(compare.CompareError, match="nclp_th22_1/typ_1p20V_25C.json: missing or unreadable"):
+        compare.reference_points(cell, "typ_1p20V_25C", [ENTRY], char=tmp_path)
+
+
+def test_reference_with_garbled_characteriser_output_fails(tmp_path):
+    cell = compare.function.cell("nclp_th22_1")
+    (tmp_path / "nclp_th22_1").mkdir()
+    (tmp_path / "nclp_th22_1" / "typ_1p20V_25C.json").write_text('{"arcs": [')
+    with pytest.raises(compare.CompareError, match="missing or unreadable"):
+        compare.reference_points(cell, "typ_1p20V_25C", [ENTRY], char=tmp_path)
+
+
+def test_reference_without_the_arc_fails(tmp_path):
+    cell = compare.function.cell("nclp_th22_1")
+    (tmp_path / "nclp_th22_1").mkdir()
+    (tmp_path / "nclp_th22_1" / "typ_1p20V_25C.json").write_text(
+        '{"arcs": [{"input": "A", "input_edge": "fall", "output": "Y", "side_state": {"B": 0}}]}')
+    with pytest.raises(compare.CompareError, match="no side state of nclp_th22_1 B to Y fall"):
+        compare.reference_points(cell, "typ_1p20V_25C", [ENTRY], char=tmp_path)
+
+
+def test_reference_point_takes_the_chosen_side_state_and_grid_point(tmp_path):
+    cell = compare.function.cell("nclp_th22_1")
+    (tmp_path / "nclp_th22_1").mkdir()
+    (tmp_path / "nclp_th22_1" / "typ_1p20V_25C.json").write_text(
+        '{"arcs": [{"input": "B", "input_edge": "fall", "output": "Y", "side_state": {"A": 0}}]}')
+    point, = compare.reference_points(cell, "typ_1p20V_25C", [ENTRY], char=tmp_path)
+    assert (point.arc.name, point.side, point.slew_ns, point.load_pf) == ("B_fall-Y_fall", (("A", 0),), 0.0966, 0.001)

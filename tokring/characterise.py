@@ -214,6 +214,25 @@ def plan(cell, arc, side, slew_ns, load_pf, settle_ns=None):
     return Stimulus(start[0], start[1], side_events(cell, start, route, load_pf) + [event]).retime()
 
 
+def split(cell, stimulus):
+    """(walk, edge) of a stimulus from plan, for an edge that starts from the state at the end of a walk run once.
+
+    The walk holds the side inputs' moves and ends LEAD_NS before the measured ramp would start; the edge starts
+    from the inputs and outputs that the walk leaves, and its own LEAD_NS completes the side inputs' settling time.
+    """
+    *side, measured = stimulus.events
+    levels = dict(zip(cell.inputs, stimulus.start))
+    for event in side:
+        levels.update(event.moves)
+    walk = Stimulus(stimulus.start, stimulus.outputs, [dataclasses.replace(event) for event in side]).retime()
+    if side:
+        walk.events[-1].settle_ns -= LEAD_NS
+        walk.retime()
+    outputs = side[-1].outputs if side else stimulus.outputs
+    edge = Stimulus(tuple(levels[name] for name in cell.inputs), outputs, [dataclasses.replace(measured)]).retime()
+    return walk, edge
+
+
 def pwl_points(cell, stimulus, vdd):
     """{input: PWL points as 'time value' text}."""
     found = {}
@@ -241,11 +260,15 @@ def header(title, corner, netlist):
             f".option {OPTIONS}"]
 
 
-def transient_deck(cell, corner, netlist, stimuli, loads_pf, stem):
+def transient_deck(cell, corner, netlist, stimuli, loads_pf, stem, volts=None, state=False):
     """One transient for each point, each with its own stimulus, in one ngspice session.
 
     Every stimulus starts with the outputs at the same levels, which are nodeset with the nets that
-    drive their inverters, as in the leakage deck.
+    drive their inverters, as in the leakage deck. With volts, a {node: volts} of a walked state for
+    each stimulus, every node of the cell is held at its value by .ic for the operating point instead;
+    the values are parameters, which alterparam and reset change where a transient's state differs
+    from the one before, and rusage is printed before each reset, which clears it. With state, each
+    transient also writes every vector to STEM.N.state.txt.
     """
     if len({stimulus.outputs for stimulus in stimuli}) != 1:
         raise CharacterisationError(f"{cell.name}: the transients of one session must start with the outputs alike")
@@ -257,19 +280,31 @@ def transient_deck(cell, corner, netlist, stimuli, loads_pf, stem):
     lines += [f"v{name.lower()} {name.lower()} 0 pwl({points})" for name, points in first.items()]
     lines += [f"cload_{output.name.lower()} {output.name.lower()} 0 {loads_pf[0]:g}p" for output in cell.outputs]
     lines += [f"xdut {ports} vdd vss {cell.name}"]
-    lines += [f".nodeset v({output.name.lower()})={level * corner.vdd:g}" for output, level in zip(cell.outputs, stimuli[0].outputs)]
-    lines += [f".nodeset v(xdut.{inner[output.name].lower()})={(1 - level) * corner.vdd:g}"
-              for output, level in zip(cell.outputs, stimuli[0].outputs) if output.name in inner]
+    if volts is None:
+        lines += [f".nodeset v({output.name.lower()})={level * corner.vdd:g}" for output, level in zip(cell.outputs, stimuli[0].outputs)]
+        lines += [f".nodeset v(xdut.{inner[output.name].lower()})={(1 - level) * corner.vdd:g}"
+                  for output, level in zip(cell.outputs, stimuli[0].outputs) if output.name in inner]
+    else:
+        if len(volts) != len(stimuli) or len({tuple(sorted(state)) for state in volts}) != 1:
+            raise CharacterisationError(f"{cell.name}: the walked states of one session must hold the same nodes")
+        nodes = sorted(volts[0])
+        lines += [f".param ic{at}={volts[0][node]:.9g}" for at, node in enumerate(nodes)]
+        lines += [f".ic v({node})={{ic{at}}}" for at, node in enumerate(nodes)]
     probes = [f"v({name.lower()})" for name in cell.inputs] + [f"v({output.name.lower()})" for output in cell.outputs]
     probes += [f"i(v{name.lower()})" for name in cell.inputs] + ["i(vvdd)"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for at, (stimulus, load) in enumerate(zip(stimuli, loads_pf)):
+        if volts is not None and at and volts[at] != volts[at - 1]:
+            lines += ["rusage tranpoints trantime"]
+            lines += [f"alterparam ic{k}={volts[at][node]:.9g}" for k, node in enumerate(nodes)] + ["reset"]
         lines += [f"alter @v{name.lower()}[pwl] = [ {points.replace('n ', 'e-9 ')} ]"
                   for name, points in pwl_points(cell, stimulus, corner.vdd).items()]
         lines += [f"alter cload_{output.name.lower()} = {load:g}p" for output in cell.outputs]
         lines += ["delete all", f"stop after {MOST_STEPS}",
                   f"tran {FIRST_STEP_NS:g}n {stimulus.end_ns:.6f}n 0 {MAX_STEP_NS:g}n",
-                  f"wrdata {stem}.{at}.txt {' '.join(probes)}", "destroy all"]
+                  f"wrdata {stem}.{at}.txt {' '.join(probes)}"]
+        lines += [f"wrdata {stem}.{at}.state.txt all"] if state else []
+        lines += ["destroy all"]
     lines += ["rusage tranpoints trantime", "quit", ".endc", ".end", ""]
     return "\n".join(lines), probes
 
@@ -364,6 +399,34 @@ def read_waves(path, probes, end_ns):
         raise CharacterisationError(f"{path}: the transient stopped at {data[0, -1] * 1e9:.4g} ns of {end_ns:.4g} ns, "
                                     f"within its bound of {MOST_STEPS} steps")
     return data[0], dict(zip(probes, data[1:]))
+
+
+def read_state(path, cell):
+    """{node: volts} at the last time point of a wrdata file of every vector, for the cell's own nodes.
+
+    Kept: the outputs and the nodes inside the cell. Left out: time, the inputs, the supplies, branch
+    currents and the devices' internal nodes (names with #), which the operating point sets from the rest.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: ngspice wrote no state")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise CharacterisationError(f"{path}: no time point")
+    names, last = lines[0].split(), lines[-1].split()
+    try:
+        values = [float(word) for word in last]
+    except ValueError:
+        values = []
+    if len(values) != len(names) or not np.isfinite(values).all():
+        raise CharacterisationError(f"{path}:{len(lines)}: unreadable row {lines[-1].strip()[:60]!r}")
+    outputs = {output.name.lower() for output in cell.outputs}
+    found = {name: value for name, value in zip(names, values)
+             if name in outputs or (name.startswith("xdut.") and "#" not in name)}
+    missing = outputs - set(found)
+    if missing or len(found) == len(outputs):
+        raise CharacterisationError(f"{path}:1: no column for {', '.join(sorted(missing)) or 'any node inside the cell'}")
+    return found
 
 
 # ------------------------------------------------------------------
@@ -523,15 +586,19 @@ def measure(cell, corner, stimulus, load_pf, times, waves, where):
 
 
 def ngspice_usage(text):
-    """Time points and analysis seconds of a session's transients, from ngspice's rusage.
+    """Time points and analysis seconds of a session's transients, from ngspice's rusage, summed over its prints.
+
+    A session that changes its walked state prints rusage before each reset, which clears it.
 
     ngspice's analysis time is elapsed time, so it exceeds the process's CPU time when cores are shared.
     """
     points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", text, re.M)
     seconds = re.findall(r"^Transient analysis time\s*=\s*(\S+)", text, re.M)
     try:
-        return {"timepoints": int(points[-1]), "analysis_s": float(seconds[-1])}
-    except (IndexError, ValueError):
+        if not points or len(points) != len(seconds):
+            raise ValueError
+        return {"timepoints": sum(int(value) for value in points), "analysis_s": sum(float(value) for value in seconds)}
+    except ValueError:
         raise CharacterisationError("ngspice printed no transient usage") from None
 
 
@@ -556,8 +623,13 @@ class Job:
     points:  list          # [Point], all starting with the outputs at the same levels
     tag:     str
     settles: object = None # settles(point) after the ramp, or None for a pilot's
+    volts:   object = None # {(arc name, side): {node: volts}} at the end of each walk, from which the
+                           # points' edges start; None runs the walk in each point's own transient
+    walk:    bool = False  # run only each point's walk, and give {node: volts} at its end
 
     def where(self, point):
+        if self.walk:
+            return f"{self.cell.name} at {self.corner.name}, the side inputs' moves of {point.arc.name}"
         return (f"{self.cell.name} at {self.corner.name}, slew {point.slew_ns:g} ns, load {point.load_pf:g} pF, "
                 f"{point.arc.name}")
 
@@ -571,12 +643,16 @@ class Job:
             check_point(point.slew_ns, point.load_pf)
         stimuli = [plan(self.cell, point.arc, dict(point.side), point.slew_ns, point.load_pf,
                         None if self.settles is None else self.settles(point)) for point in self.points]
+        if self.walk or self.volts is not None:
+            stimuli = [split(self.cell, stimulus)[0 if self.walk else 1] for stimulus in stimuli]
         results, records, waiting = [None] * len(self.points), [], list(range(len(self.points)))
         for attempt in range(MOST_TRIES):
             started = time.thread_time()
             try:
+                volts = None if self.volts is None else [self.volts[self.points[k].arc.name, self.points[k].side]
+                                                          for k in waiting]
                 deck, probes = transient_deck(self.cell, self.corner, self.netlist, [stimuli[k] for k in waiting],
-                                              [self.points[k].load_pf for k in waiting], "point")
+                                              [self.points[k].load_pf for k in waiting], "point", volts, self.walk)
                 log, timing = ngspice(self.folder, "tran.spice", deck)
                 timing |= ngspice_usage(log)
             except CharacterisationError as error:
@@ -589,10 +665,12 @@ class Job:
                     times, waves = read_waves(self.folder / f"point.{at}.txt", probes, stimulus.end_ns)
                     check_start(self.cell, self.corner, stimulus, waves)
                     late = unsettled(self.cell, self.corner, stimulus, point.load_pf, times, waves)
+                    state = read_state(self.folder / f"point.{at}.state.txt", self.cell) if self.walk and not late else None
                 except CharacterisationError as error:
                     raise CharacterisationError(f"{where}: {error}") from None
                 if not late:
-                    results[k] = measure(self.cell, self.corner, stimulus, point.load_pf, times, waves, where)[0]
+                    results[k] = state if self.walk else measure(self.cell, self.corner, stimulus, point.load_pf, times,
+                                                                 waves, where)[0]
                     continue
                 event = stimulus.events[late[0][0]]
                 if attempt + 1 == MOST_TRIES:
@@ -663,21 +741,56 @@ def slowest(candidates, delays):
 EXTREMES = ((SLEWS_NS[0], LOADS_PF[0]), (SLEWS_NS[-1], LOADS_PF[-1]))
 
 
-def pilots(cell, corner, netlist, folder, workers, records):
-    """{arc name: [[measurement at each extreme grid point] for each side state]}, with a pilot's windows.
+def run_points(cell, corner, netlist, folder, points, name, settles, workers, records, walked):
+    """[measurement of each point], each edge starting from the end of its arc's walk into its side state.
 
-    Every side state of every arc is run at the two extreme grid points (18.6 ps with 1 fF, and
-    2507.4 ps with 300 fF), in one ngspice session for each level that the outputs start from.
+    The side inputs' moves into each (arc, side state) run once, and walked keeps {(arc name, side): {node: volts}}
+    of their ends for later calls, or None where no side input moves. The points then run in one ngspice session
+    for each level that the outputs start from, ordered by (arc, side state), so that the session changes its .ic
+    values only where the walk changes; where no side input moves, they start from the forced state's operating
+    point. The walks share sessions in the same way.
     """
-    points = [Point(arc, tuple(side.items()), slew, load)
-              for arc in cell.arcs() for side in arc.side_states for slew, load in EXTREMES]
-    jobs = [Job(cell, corner, netlist, folder / f"pilot_{at}", group, f"pilots from {levels(cell, outputs)}")
-            for at, (outputs, group) in enumerate(by_start(cell, points).items())]
+    arcs = {arc.name: arc for arc in cell.arcs()}
+    keys = list(dict.fromkeys((point.arc.name, point.side) for point in points if (point.arc.name, point.side) not in walked))
+    moving = []
+    for arc_name, side in keys:
+        walker = Point(arcs[arc_name], side, SLEWS_NS[0], LOADS_PF[0])
+        if split(cell, plan(cell, walker.arc, dict(side), walker.slew_ns, walker.load_pf))[0].events:
+            moving.append(walker)
+        else:
+            walked[arc_name, side] = None
+    jobs = [Job(cell, corner, netlist, folder / f"walks_{at}", group, f"walks from {levels(cell, outputs)}", walk=True)
+            for at, (outputs, group) in enumerate(by_start(cell, moving).items())]
+    for job, (states, runs) in zip(jobs, pool(jobs, workers)):
+        records.extend(runs)
+        walked.update(((point.arc.name, point.side), state) for point, state in zip(job.points, states))
+    order = {key: at for at, key in enumerate(dict.fromkeys((point.arc.name, point.side) for point in points))}
+    jobs = []
+    for at, (outputs, group) in enumerate(by_start(cell, points).items()):
+        group = sorted(group, key=lambda point: order[point.arc.name, point.side])
+        states = {walked[point.arc.name, point.side] is None for point in group}
+        if len(states) != 1:
+            raise CharacterisationError(f"{cell.name}: points from {levels(cell, outputs)} mix walked and unwalked side states")
+        jobs.append(Job(cell, corner, netlist, folder / f"{name}_{at}", group, f"{name} from {levels(cell, outputs)}", settles,
+                        None if states == {True} else walked))
     measured = {}
     for job, (results, runs) in zip(jobs, pool(jobs, workers)):
         records.extend(runs)
         measured.update(((point.arc.name, point.side, point.slew_ns, point.load_pf), found)
                         for point, found in zip(job.points, results))
+    return [measured[point.arc.name, point.side, point.slew_ns, point.load_pf] for point in points]
+
+
+def pilots(cell, corner, netlist, folder, workers, records, walked):
+    """{arc name: [[measurement at each extreme grid point] for each side state]}, with a pilot's windows.
+
+    Every side state of every arc is run at the two extreme grid points (18.6 ps with 1 fF, and
+    2507.4 ps with 300 fF).
+    """
+    points = [Point(arc, tuple(side.items()), slew, load)
+              for arc in cell.arcs() for side in arc.side_states for slew, load in EXTREMES]
+    results = run_points(cell, corner, netlist, folder, points, "pilots", None, workers, records, walked)
+    measured = {(point.arc.name, point.side, point.slew_ns, point.load_pf): found for point, found in zip(points, results)}
     return {arc.name: [[measured[arc.name, tuple(side.items()), slew, load] for slew, load in EXTREMES]
                        for side in arc.side_states] for arc in cell.arcs()}
 
@@ -710,23 +823,42 @@ def settle_model(pilot):
     return settles
 
 
+KEYS = ("delay_ns", "transition_ns", "energy_pj", "capacitance_pf")
+
+
+def grid_points(cell, chosen):
+    """[Point] of every table entry that the pilots have not run: each arc in its chosen side state."""
+    return [Point(arc, tuple(arc.side_states[chosen[arc.name]].items()), slew, load)
+            for arc in cell.arcs() for slew in SLEWS_NS for load in LOADS_PF if (slew, load) not in EXTREMES]
+
+
+def pilot_tables(cell, tried, chosen):
+    """{arc name: {key: table}} holding the chosen side state's pilots at the extreme points, the rest NaN.
+
+    A pilot is the same edge from the same history as the grid's point, in a longer window; the window
+    ends once the output and the currents have settled either way, so the grid does not run it again.
+    """
+    tables = {arc.name: {key: np.full((len(SLEWS_NS), len(LOADS_PF)), np.nan) for key in KEYS} for arc in cell.arcs()}
+    for arc in cell.arcs():
+        for (slew, load), found in zip(EXTREMES, tried[arc.name][chosen[arc.name]]):
+            for key in KEYS:
+                tables[arc.name][key][SLEWS_NS.index(slew), LOADS_PF.index(load)] = found[key]
+    return tables
+
+
 def characterise(cell, corner, netlist, folder, workers):
-    records, started = [], time.monotonic()
-    tried = pilots(cell, corner, netlist, folder, workers, records)
+    records, started, walked = [], time.monotonic(), {}
+    tried = pilots(cell, corner, netlist, folder, workers, records, walked)
     chosen = choose_states(cell, tried)
     models = {arc.name: settle_model(tried[arc.name][chosen[arc.name]]) for arc in cell.arcs()}
-    points = [Point(arc, tuple(arc.side_states[chosen[arc.name]].items()), slew, load)
-              for arc in cell.arcs() for slew in SLEWS_NS for load in LOADS_PF]
-    jobs = [Job(cell, corner, netlist, folder / f"grid_{at}", group, f"grid from {levels(cell, outputs)}",
-                lambda point: models[point.arc.name](point.slew_ns, point.load_pf))
-            for at, (outputs, group) in enumerate(by_start(cell, points).items())]
-    keys = ("delay_ns", "transition_ns", "energy_pj", "capacitance_pf")
-    tables = {arc.name: {key: np.full((len(SLEWS_NS), len(LOADS_PF)), np.nan) for key in keys} for arc in cell.arcs()}
-    for job, (results, runs) in zip(jobs, pool(jobs, workers)):
-        records.extend(runs)
-        for point, found in zip(job.points, results):
-            for key in keys:
-                tables[point.arc.name][key][SLEWS_NS.index(point.slew_ns), LOADS_PF.index(point.load_pf)] = found[key]
+    points = grid_points(cell, chosen)
+    results = run_points(cell, corner, netlist, folder, points, "grid",
+                         lambda point: models[point.arc.name](point.slew_ns, point.load_pf), workers, records, walked)
+    keys = KEYS
+    tables = pilot_tables(cell, tried, chosen)
+    for point, found in zip(points, results):
+        for key in keys:
+            tables[point.arc.name][key][SLEWS_NS.index(point.slew_ns), LOADS_PF.index(point.load_pf)] = found[key]
     arcs = []
     capacitance = {}
     for arc in cell.arcs():
@@ -810,7 +942,7 @@ def main(argv=None):
 
 
 def summary(cell, corner, records, wall):
-    table = sum(record["points"] for record in records if record["job"].startswith("grid") and " again " not in record["job"])
+    table = len(cell.arcs()) * len(SLEWS_NS) * len(LOADS_PF)
     pilot = sum(record["points"] for record in records if record["job"].startswith("pilot") and " again " not in record["job"])
     again = sum(record["points"] for record in records if " again " in record["job"])
     core = sum(record["user_s"] + record["system_s"] for record in records)

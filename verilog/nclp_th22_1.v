@@ -45,8 +45,8 @@ module nclp_th22_1 (Y, A, B);
   nclp_th22_1_Y_udp state_Y (Y, A, B);
 
   specify
-    (A => Y) = (0.199767, 0.183108);
-    (B => Y) = (0.189827, 0.175824);
+    (A => Y) = (0.19979, 0.1831);
+    (B => Y) = (0.189827, 0.175809);
   endspecify
 endmodule
 
