@@ -350,18 +350,18 @@ C·VDD\ :sup:`2` included.
      - 205.5 ps
    * - Output slew, DATA
      - 52.0 ps
-     - 84.7 ps
+     - 84.8 ps
    * - Output slew, spacer
      - 62.6 ps
      - 98.2 ps
    * - Input capacitance, A and B
-     - 4.374 fF and 3.463 fF
-     - 4.265 fF and 3.359 fF
+     - 4.369 fF and 3.452 fF
+     - 4.263 fF and 3.347 fF
    * - Internal energy of a cycle
-     - 17.73 fJ
-     - 14.30 fJ
+     - 17.72 fJ
+     - 14.29 fJ
    * - Energy of a cycle at 10 fF
-     - 32.13 fJ
+     - 32.12 fJ
      - 25.96 fJ
    * - Leakage, mean of the six stable states
      - 95.7 pW (52.1 to 116.3 pW)
@@ -531,19 +531,19 @@ and corner. Each delay is that of the slower input.
      - 133.7 ps
      - 128.4 ps
    * - Spacer delay (Y rises)
-     - 87.6 ps
+     - 88.4 ps
      - 98.5 ps
-     - 137.3 ps
+     - 138.5 ps
      - 153.0 ps
    * - Input capacitance, A and B
-     - 2.962 fF and 2.889 fF
+     - 2.961 fF and 2.911 fF
      - 2.543 fF and 2.536 fF
-     - 2.867 fF and 2.791 fF
+     - 2.866 fF and 2.813 fF
      - 2.385 fF and 2.365 fF
    * - Energy of a cycle at 10 fF
-     - 28.10 fJ
+     - 28.08 fJ
      -
-     - 22.77 fJ
+     - 22.75 fJ
      -
    * - Leakage, mean of the stable states
      - 108.2 pW
@@ -672,20 +672,20 @@ so their input capacitance is near twice that of C.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - DATA delay
-     - 169.0 ps (A last)
-     - 265.8 ps (A last)
+     - 168.8 ps (A last)
+     - 265.3 ps (A last)
    * - Spacer delay
-     - 168.1 ps (B last)
-     - 272.6 ps (B last)
+     - 169.7 ps (B last)
+     - 275.6 ps (B last)
    * - Output slew, DATA and spacer
-     - 62.1 ps and 67.6 ps
+     - 62.1 ps and 67.5 ps
      - 100.9 ps and 106.6 ps
    * - Input capacitance, A, B and C
-     - 6.297, 6.405 and 3.692 fF
-     - 6.121, 6.230 and 3.581 fF
+     - 6.287, 6.416 and 3.685 fF
+     - 6.109, 6.243 and 3.573 fF
    * - Energy of a cycle at 10 fF
-     - 36.18 fJ
-     - 29.11 fJ
+     - 36.15 fJ
+     - 29.09 fJ
    * - Leakage, mean of the 11 stable states
      - 126.7 pW (65.4 to 158.8 pW)
      - 743.8 pW (518.5 to 1336.8 pW)
@@ -811,20 +811,20 @@ so their input capacitance is near twice that of A.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - DATA delay
-     - 210.0 ps (B last)
-     - 328.2 ps (B last)
+     - 209.9 ps (B last)
+     - 328.0 ps (B last)
    * - Spacer delay
-     - 218.4 ps (D last)
-     - 357.5 ps (D last)
+     - 217.8 ps (D last)
+     - 355.6 ps (D last)
    * - Output slew, DATA and spacer
-     - 64.5 ps and 77.5 ps
-     - 104.6 ps and 123.4 ps
+     - 64.6 ps and 77.5 ps
+     - 104.6 ps and 123.5 ps
    * - Input capacitance, A to D
-     - 3.419, 6.194, 6.784 and 6.266 fF
-     - 3.312, 6.029, 6.619 and 6.096 fF
+     - 3.418, 6.178, 6.740 and 6.258 fF
+     - 3.312, 6.013, 6.590 and 6.087 fF
    * - Energy of a cycle at 10 fF
-     - 35.30 fJ
-     - 28.33 fJ
+     - 35.28 fJ
+     - 28.31 fJ
    * - Leakage, mean of the 23 stable states
      - 139.5 pW (70.3 to 190.7 pW)
      - 680.4 pW (516.5 to 1440.8 pW)
@@ -940,20 +940,20 @@ input.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - DATA delay
-     - 213.0 ps (C last)
-     - 334.7 ps (C last)
+     - 213.6 ps (C last)
+     - 335.8 ps (C last)
    * - Spacer delay
-     - 215.3 ps (A last)
-     - 354.5 ps (A last)
+     - 215.4 ps (A last)
+     - 355.0 ps (A last)
    * - Output slew, DATA and spacer
      - 65.8 ps and 75.7 ps
-     - 106.5 ps and 121.0 ps
+     - 106.7 ps and 121.1 ps
    * - Input capacitance, A to D
-     - 3.730, 3.653, 3.596 and 3.334 fF
-     - 3.624, 3.550, 3.486 and 3.224 fF
+     - 3.725, 3.721, 3.674 and 3.317 fF
+     - 3.621, 3.617, 3.564 and 3.205 fF
    * - Energy of a cycle at 10 fF
-     - 32.36 fJ
-     - 25.96 fJ
+     - 32.24 fJ
+     - 25.89 fJ
    * - Leakage, mean of the 30 stable states
      - 96.7 pW (45.2 to 147.8 pW)
      - 531.2 pW (320.3 to 1005.5 pW)
@@ -1208,11 +1208,11 @@ listed below.
      - 14.43 fJ, benches/energy/th22_energy.spice
      - 10%
    * - Energy of Y rising from A, same point
-     - 7.12 fJ
+     - 7.13 fJ
      - 7.17 fJ, same deck
      - 10%
    * - Input capacitance of A, typ_1p20V_25C
-     - 4.368 fF
+     - 4.369 fF
      - 4.022 fF, hand calculation (tokring/handcap.py)
      - 30%
 
@@ -1220,8 +1220,8 @@ The deck integrates the supply current over each edge alone. A swap of the
 rise and fall tables would put the Liberty 51% below the deck on the falling
 edge and 102% above it on the rising edge. The point lies off the tables'
 diagonal (index 6, 1), so a table written transposed fails as well: at
-index 1, 6 the falling table holds 11.57 fJ, 20% below the deck, and the
-rising one 6.58 fJ, 8% below. Before this change the point was 96.6 ps and
+index 1, 6 the falling table holds 11.55 fJ, 20% below the deck, and the
+rising one 6.59 fJ, 8% below. Before this change the point was 96.6 ps and
 23.4 fF (index 1, 1), where a transposed table reads the same value and
 passes; tests/test_energy_split.py now transposes the built tables and
 expects the comparison to fail. The hand calculation sums, for
@@ -1473,11 +1473,10 @@ same delay with the completion intact only slows the adder.
 ===========
 
 CI must finish within 60 minutes on two cores. The figures below come from one
-run of ``.ci/run`` on a clean clone of the commit that added the leaves of
-Sections 5 to 8, restricted to two cores with ``taskset -c 0,1``. It took
-22 min 1 s in all. The steps overlap, because ``make -j2`` starts the flow of
-nclp_demo beside the characterisation, so the rows below do not add up to the
-total.
+run of ``.ci/run`` on a clean clone of commit 9add724, restricted to two cores
+with ``taskset -c 0,1``, on 2026-12-21. It took 15 min 4 s in all. The steps
+overlap, because ``make -j2`` starts the flow of nclp_demo beside the
+characterisation, so the rows below do not add up to the total.
 
 .. list-table::
    :header-rows: 1
@@ -1485,22 +1484,21 @@ total.
    * - Step
      - Time in that run
    * - Characterisation of the five leaves at two corners
-     - 898 core-s (15.0 core-minutes)
+     - 366.2 core-s (6.1 core-minutes), from the characteriser's own log
    * - nclp_demo through OpenROAD-flow-scripts
-     - 423 s of wall time
-   * - pytest (628 tests and one expected failure)
-     - 34 s of wall time
+     - 344 s of wall time
+   * - pytest (722 tests and one expected failure)
+     - 38 s of wall time
    * - ``signoff run signoff/nclp.toml``
-     - about 340 s of wall time, from the times of its output files
+     - 275 s of wall time, from the times of its output files
    * - ``.ci/run`` as a whole
-     - 1321 s
+     - 904 s
 
-Within ``signoff run`` the longest checks were arcs (253 s), routed (228 s),
-logic (221 s), spec (206 s), drc (150 s) and faults (91 s), most of them side
-by side. On six cores the whole of ``make test`` took 10 min 19 s, and the
-flow alone 266 s. The flow takes longer than in the block's first form
-(226 s on two cores alone), because its core grew to 161 um for the adder's
-flip-flops.
+Within ``signoff run`` the longest checks were arcs (189 s), spec (168 s),
+logic (167 s), routed (142 s), abutment (128 s) and faults (85 s), most of
+them side by side. The first run of this table, on the commit that added the
+leaves of Sections 5 to 8, took 1321 s, 898 core-s of it in the
+characterisation.
 
 12.1 Where the characterisation's time goes
 -------------------------------------------
@@ -1546,6 +1544,16 @@ only runs made side by side are compared.
      - 2940
      - 761.2 (12.7 core-minutes)
      - 332.8 (5.5 core-minutes), 0.437 of before
+
+The same comparison was made three more times on this day: once more side
+by side (859.3 and 415.9 core-s, 0.484), and twice one after the other on
+cores 2 and 3 (761.3 and 379.7 core-s, 0.499; 785.8 and 377.1 core-s, 0.480).
+Over the four runs this change takes 0.44 to 0.50 of before, 0.475 on
+average, so the issue's 0.45 is missed, and signoff/pending says so. Looser
+tolerances would meet it but lose accuracy: with chgtol at 1e-15 instead of
+1e-16, nclp_th23_1's grids took 29% fewer time points, and its slews moved
+from within 0.74% to within 2.44% of a reference run with trtol 0.02 and a
+5 ps step; with trtol 1 instead of 0.15, from within 0.67% to within 2.72%.
 
 Two earlier forms of this change, measured the same way, took 0.49 to 0.50
 of before (each edge in a transient of its own with the side inputs' moves,
@@ -1707,6 +1715,7 @@ C·VDD\ :sup:`2`, the old windows ended while the output was still within
 standing current.
 
 
-The five leaves take 15.0 of the 16 core-minutes that the plan gives to the
-characterisation of all seven, so the register bits of the next step will
-take the library past that line. Their cost will be measured with them.
+The five leaves took 6.1 core-minutes in the two-core CI run above (0.125
+core-s a table point) and 5.5 in the side-by-side run of Section 12.1, against
+the 12 core-minutes that the architecture's budget (Section 11) gives to all
+seven leaves. The register bits' cost will be measured when they come.
