@@ -1496,7 +1496,12 @@ characterisation, so the rows below do not add up to the total.
 
 Within ``signoff run`` the longest checks were arcs (189 s), spec (168 s),
 logic (167 s), routed (142 s), abutment (128 s) and faults (85 s), most of
-them side by side. The first run of this table, on the commit that added the
+them side by side. A second run of the same kind, on commit 1d91197 an hour
+later, took 1151 s in all, 452.4 core-s (7.5 core-minutes) in the
+characterisation, 461 s in the flow and 359 s in ``signoff run``: the machine
+ran everything slower, so the issue's bound of 6.5 core-minutes in the
+characteriser's log of a two-core CI run held in the first run and not in the
+second. The first run of this table, on the commit that added the
 leaves of Sections 5 to 8, took 1321 s, 898 core-s of it in the
 characterisation.
 
@@ -1715,7 +1720,8 @@ C·VDD\ :sup:`2`, the old windows ended while the output was still within
 standing current.
 
 
-The five leaves took 6.1 core-minutes in the two-core CI run above (0.125
-core-s a table point) and 5.5 in the side-by-side run of Section 12.1, against
+The five leaves took 6.1 and 7.5 core-minutes in the two two-core CI runs
+above (0.125 and 0.154 core-s a table point) and 5.5 in the side-by-side run
+of Section 12.1, against
 the 12 core-minutes that the architecture's budget (Section 11) gives to all
 seven leaves. The register bits' cost will be measured when they come.
