@@ -96,6 +96,12 @@ def test_reference_is_nearer_one_file_either_way(value, side):
 ENTRY = (("nclp_th22_1", "delay", "Y", "B", "fall"), 1, 0, 0.1, 0.11)
 
 
+def written(folder, text):
+    """A characteriser output of nclp_th22_1 at the typical corner holding text."""
+    (folder / "nclp_th22_1").mkdir()
+    (folder / "nclp_th22_1" / "typ_1p20V_25C.json").write_text(text)
+
+
 def test_reference_without_the_characteriser_output_fails(tmp_path):
     cell = compare.function.cell("nclp_th22_1")
     with pytest.raises(compare.CompareError, match="nclp_th22_1/typ_1p20V_25C.json: missing or unreadable"):
@@ -104,25 +110,20 @@ def test_reference_without_the_characteriser_output_fails(tmp_path):
 
 def test_reference_with_garbled_characteriser_output_fails(tmp_path):
     cell = compare.function.cell("nclp_th22_1")
-    (tmp_path / "nclp_th22_1").mkdir()
-    (tmp_path / "nclp_th22_1" / "typ_1p20V_25C.json").write_text('{"arcs": [')
+    written(tmp_path, '{"arcs": [')
     with pytest.raises(compare.CompareError, match="missing or unreadable"):
         compare.reference_points(cell, "typ_1p20V_25C", [ENTRY], char=tmp_path)
 
 
 def test_reference_without_the_arc_fails(tmp_path):
     cell = compare.function.cell("nclp_th22_1")
-    (tmp_path / "nclp_th22_1").mkdir()
-    (tmp_path / "nclp_th22_1" / "typ_1p20V_25C.json").write_text(
-        '{"arcs": [{"input": "A", "input_edge": "fall", "output": "Y", "side_state": {"B": 0}}]}')
+    written(tmp_path, '{"arcs": [{"input": "A", "input_edge": "fall", "output": "Y", "side_state": {"B": 0}}]}')
     with pytest.raises(compare.CompareError, match="no side state of nclp_th22_1 B to Y fall"):
         compare.reference_points(cell, "typ_1p20V_25C", [ENTRY], char=tmp_path)
 
 
 def test_reference_point_takes_the_chosen_side_state_and_grid_point(tmp_path):
     cell = compare.function.cell("nclp_th22_1")
-    (tmp_path / "nclp_th22_1").mkdir()
-    (tmp_path / "nclp_th22_1" / "typ_1p20V_25C.json").write_text(
-        '{"arcs": [{"input": "B", "input_edge": "fall", "output": "Y", "side_state": {"A": 0}}]}')
+    written(tmp_path, '{"arcs": [{"input": "B", "input_edge": "fall", "output": "Y", "side_state": {"A": 0}}]}')
     point, = compare.reference_points(cell, "typ_1p20V_25C", [ENTRY], char=tmp_path)
     assert (point.arc.name, point.side, point.slew_ns, point.load_pf) == ("B_fall-Y_fall", (("A", 0),), 0.0966, 0.001)

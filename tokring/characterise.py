@@ -371,6 +371,17 @@ def ngspice(folder, deck_name, deck):
     return text, {"wall_s": wall, "user_s": usage.ru_utime, "system_s": usage.ru_stime}
 
 
+def row_values(path, number, line, width):
+    """The width finite numbers of line number of a wrdata file; anything else raises, naming the line."""
+    try:
+        values = [float(word) for word in line.split()]
+    except ValueError:
+        values = []
+    if len(values) != width or not np.isfinite(values).all():
+        raise CharacterisationError(f"{path}:{number}: unreadable row {line.strip()[:60]!r}")
+    return values
+
+
 def read_waves(path, probes, end_ns):
     """{probe: values} and time from a wrdata file, which must reach the transient's end."""
     path = Path(path)
@@ -382,16 +393,7 @@ def read_waves(path, probes, end_ns):
     names = lines[0].split()
     if names != ["time", *probes]:
         raise CharacterisationError(f"{path}:1: expected the columns time {' '.join(probes)}, found {lines[0].strip()!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            values = []
-        if len(values) != len(names) or not np.isfinite(values).all():
-            raise CharacterisationError(f"{path}:{number}: unreadable row {line.strip()[:60]!r}")
-        rows.append(values)
+    rows = [row_values(path, number, line, len(names)) for number, line in enumerate(lines[1:], 2)]
     data = np.array(rows).T
     if data.shape[1] < 2 or np.any(np.diff(data[0]) <= 0):
         raise CharacterisationError(f"{path}: time does not rise")
@@ -413,13 +415,8 @@ def read_state(path, cell):
     lines = path.read_text().splitlines()
     if len(lines) < 2:
         raise CharacterisationError(f"{path}: no time point")
-    names, last = lines[0].split(), lines[-1].split()
-    try:
-        values = [float(word) for word in last]
-    except ValueError:
-        values = []
-    if len(values) != len(names) or not np.isfinite(values).all():
-        raise CharacterisationError(f"{path}:{len(lines)}: unreadable row {lines[-1].strip()[:60]!r}")
+    names = lines[0].split()
+    values = row_values(path, len(lines), lines[-1], len(names))
     outputs = {output.name.lower() for output in cell.outputs}
     found = {name: value for name, value in zip(names, values)
              if name in outputs or (name.startswith("xdut.") and "#" not in name)}
@@ -854,22 +851,21 @@ def characterise(cell, corner, netlist, folder, workers):
     points = grid_points(cell, chosen)
     results = run_points(cell, corner, netlist, folder, points, "grid",
                          lambda point: models[point.arc.name](point.slew_ns, point.load_pf), workers, records, walked)
-    keys = KEYS
     tables = pilot_tables(cell, tried, chosen)
     for point, found in zip(points, results):
-        for key in keys:
+        for key in KEYS:
             tables[point.arc.name][key][SLEWS_NS.index(point.slew_ns), LOADS_PF.index(point.load_pf)] = found[key]
     arcs = []
     capacitance = {}
     for arc in cell.arcs():
         entry = tables[arc.name]
-        if any(np.isnan(entry[key]).any() for key in keys[:3]) \
+        if any(np.isnan(entry[key]).any() for key in KEYS[:3]) \
                 or np.isnan(entry["capacitance_pf"][SLEWS_NS.index(CAPACITANCE_SLEW_NS)]).any():
             raise CharacterisationError(f"{cell.name} at {corner.name}: {arc.name} lacks grid points")
         arcs.append({"input": arc.input, "output": arc.output, "input_edge": arc.input_edge, "output_edge": arc.output_edge,
                      "sense": arc.sense, "when": arc.when, "side_state": arc.side_states[chosen[arc.name]],
                      "side_states_tried": len(arc.side_states),
-                     **{key: rounded(entry[key]) for key in keys[:3]}})
+                     **{key: rounded(entry[key]) for key in KEYS[:3]}})
         # Charge over swing with the fastest edge, as a driver sees it, over every load
         capacitance.setdefault(arc.input, {})[arc.input_edge] = \
             float(np.mean(entry["capacitance_pf"][SLEWS_NS.index(CAPACITANCE_SLEW_NS)]))

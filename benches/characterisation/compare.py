@@ -178,9 +178,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         old, new = liberty.read(args.old), liberty.read(args.new)
-        largest, moved, entries = changes(tables(old), tables(new))
+        before, after = tables(old), tables(new)
+        largest, moved, entries = changes(before, after)
         pins = capacitance_changes(capacitances(old), capacitances(new))
-        shifted = moved_entries(tables(old), tables(new))
+        shifted = moved_entries(before, after)
     except (liberty.LibertyError, CompareError, OSError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1

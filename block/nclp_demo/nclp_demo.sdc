@@ -18,6 +18,7 @@ set_false_path -from [get_ports rst_n]
 
 # The handshake has no clock, so every TH22 acknowledge arc is disabled and the paths into the first synchroniser flops are false.
 set_disable_timing -from B -to Y [get_lib_cells */nclp_th22_1]
+set_false_path -to [get_pins {ack_sync1/D rin_sync1/D}]
 
 # The NOR that inverts each inner acknowledge closes the same loop as the
 # TH22's B input. OpenSTA levelizes without the SDC and cuts each loop where
@@ -25,7 +26,6 @@ set_disable_timing -from B -to Y [get_lib_cells */nclp_th22_1]
 # cut falls on the NOR's A input. That arc carries only the acknowledge, so it
 # is disabled too.
 set_disable_timing -from A -to Y [get_cells {stage*.inner.ack_nor}]
-set_false_path -to [get_pins {ack_sync1/D rin_sync1/D}]
 
 # The adder's completion is synchronised in the same way. Its paths from the
 # source flops through the leaves to the sink flops stay timed.
