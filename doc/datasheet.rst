@@ -1501,7 +1501,8 @@ later, took 1151 s in all, 452.4 core-s (7.5 core-minutes) in the
 characterisation, 461 s in the flow and 359 s in ``signoff run``: the machine
 ran everything slower, so the issue's bound of 6.5 core-minutes in the
 characteriser's log of a two-core CI run held in the first run and not in the
-second. The first run of this table, on the commit that added the
+second. A third, on commit 4c2e6dd, took 1147 s, with 514.1 core-s (8.6
+core-minutes) in the characterisation and 435 s in the flow. The first run of this table, on the commit that added the
 leaves of Sections 5 to 8, took 1321 s, 898 core-s of it in the
 characterisation.
 
